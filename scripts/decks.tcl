@@ -1,0 +1,189 @@
+# ngspice decks of the command benches: block runs and whole-converter levels
+
+namespace eval decks {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    # clock period and reset release, in ns
+    variable tick 31.25
+    variable reset_ns 100.0
+    # periods simulated a level: the first word (sample 2) leaves in tick 10 of period 3,
+    # so the sixth leaves in period 8
+    variable periods 8.4
+}
+
+proc decks::read_text {path} {
+    if {![file readable $path]} {
+        error "$path is missing"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# a project deck made whole: kit header, cell netlists, absolute includes
+proc decks::assemble {title body} {
+    variable root
+    set text "$title\n.include $::env(SIGNOFF_HEADER)\n.include $::env(SIGNOFF_NETLIST)\n"
+    foreach line [split $body \n] {
+        if {[regexp -nocase {^\s*\.include\s+(\S+)} $line -> path] && [file pathtype $path] eq "relative"} {
+            set line ".include [file join $root $path]"
+        }
+        append text $line \n
+    }
+    return $text
+}
+
+proc decks::write {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# ngspice in the background, one thread; close the channel to wait for it
+proc decks::start {deck} {
+    set folder [file dirname $deck]
+    set log [file join $folder [file rootname [file tail $deck]].log]
+    return [open |[list /usr/bin/time -f "cpu_s = %U" ngspice -b $deck >& $log] r]
+}
+
+proc decks::finish {channel} {
+    close $channel
+}
+
+# the residue bench deck at this corner and seed, for the stage gain
+proc decks::run_residue {work} {
+    variable root
+    set folder [file join $work residue]
+    file mkdir $folder
+    set source [decks::read_text [file join $root benches residue.sp]]
+    set body [join [lrange [split $source \n] 1 end] \n]
+    set deck [file join $folder residue.sp]
+    decks::write $deck [decks::assemble "residue gain run" $body]
+    decks::finish [decks::start $deck]
+    set log [decks::read_text [file join $folder residue.log]]
+    return [measure::log_value $log gain]
+}
+
+# mean power from the analog supply and the three references, in W
+proc decks::power {log} {
+    set total 0.0
+    foreach {source volts} {vdda vdda_v vrefp vrefp_v vrefn vrefn_v vcm vcm_v} {
+        set current [measure::log_value $log i_$source]
+        set level [measure::log_value $log $volts]
+        set total [expr {$total + [measure::source_power $level $current]}]
+    }
+    return $total
+}
+
+# names of the control's 53 phase lines, in the order of the cosim output vector
+proc decks::phase_lines {} {
+    set lines {smp1 tsmp1 cmp1_clk}
+    foreach group {up1 dn1 cm1} {
+        foreach bit {0 1 2 3 4 5} {
+            lappend lines ${group}_$bit
+        }
+    }
+    lappend lines smp2 tsmp2 cmp2_clk
+    foreach group {up2 dn2 cm2} {
+        foreach bit {0 1 2 3 4 5} {
+            lappend lines ${group}_$bit
+        }
+    }
+    lappend lines az en amp cs2 cs1a cs1b fb1a fb1b rst2 rst1a rst1b
+    return $lines
+}
+
+# whole converter at one DC level (full-scale units) with the control in d_cosim
+proc decks::write_level {folder level coefficient {count {}}} {
+    variable tick
+    variable reset_ns
+    if {$count eq ""} {
+        set count $decks::periods
+    }
+    set lines [decks::phase_lines]
+    set stop [expr {$reset_ns + $count * 32 * $tick}]
+    # power is averaged over whole conversions once the pipeline is full
+    set power_from [expr {$reset_ns + 3 * 32 * $tick}]
+    set power_to [expr {$power_from + floor($count - 3) * 32 * $tick}]
+    set half [expr {0.4 * $level}]
+
+    set body "
+.include spice/residue.spice
+.include spice/adc.spice
+
+* supply and bench references through 10 ohm
+vdda vdda 0 {vdd}
+vrefp vrefp_s 0 1.3
+vrefn vrefn_s 0 0.5
+vcm vcm_s 0 0.9
+rrefp vrefp_s vrefp 10
+rrefn vrefn_s vrefn 10
+rcm vcm_s vcm 10
+
+* differential input through 500 ohm per side
+vinp vinp_s 0 [expr {0.9 + $half}]
+vinn vinn_s 0 [expr {0.9 - $half}]
+rinp vinp_s vinp 500
+rinn vinn_s vinn 500
+
+* clock with 1 ns edges and reset, from the bench
+vclk clk_s 0 pulse(0 {vdd} 0 1n 1n [expr {$tick / 2 - 1}]n ${tick}n)
+rclk clk_s clk 50
+vrst rst_s 0 pwl(0 0 ${reset_ns}n 0 [expr {$reset_ns + 1}]n {vdd})
+rrst rst_s rst_n 50
+
+[decks::logic $folder $coefficient $lines]
+
+xadc vinp vinn vrefp vrefn vcm vdda 0 [join $lines { }] cmp1 cmp2 adc
+
+.save v(xadc.outp) v(xadc.outn) v(xadc.t1p) v(xadc.t1n) v(xadc.t2p) v(xadc.t2n) v(cmp1) v(cmp2)
++ v(cs2) v(cs1a) v(cs1b) v(amp) i(vdda) i(vrefp) i(vrefn) i(vcm)
+.tran 1n ${stop}n
+
+.control
+set num_threads=1
+run
+meas tran i_vdda avg i(vdda) from=${power_from}n to=${power_to}n
+meas tran i_vrefp avg i(vrefp) from=${power_from}n to=${power_to}n
+meas tran i_vrefn avg i(vrefn) from=${power_from}n to=${power_to}n
+meas tran i_vcm avg i(vcm) from=${power_from}n to=${power_to}n
+echo \"vdda_v = $::env(SIGNOFF_VDD)\"
+echo \"vrefp_v = 1.3\"
+echo \"vrefn_v = 0.5\"
+echo \"vcm_v = 0.9\"
+write [file join $folder level.raw]
+.endc
+.end
+"
+    set deck [file join $folder level.sp]
+    decks::write $deck [decks::assemble "rigshape level $level" $body]
+    return $deck
+}
+
+# the control in d_cosim under Icarus, its bridges, and the comparator returns
+proc decks::logic {folder coefficient lines} {
+    variable root
+    set vvp [file join $root build rtl control_cosim.vvp]
+    if {![file exists $vvp]} {
+        error "$vvp is missing; run make rtl"
+    }
+    set digital {}
+    foreach line $lines {
+        lappend digital d_$line
+    }
+    set conversions [file join $folder conversions.txt]
+    # 1 kohm stands for the cell driving each line; a bridge straight into swdrv stalls the step
+    set drivers {}
+    foreach line $lines {
+        append drivers "r_$line ${line}_logic $line 1k\n"
+    }
+    return "* conversion control and bridges
+.model control_logic d_cosim simulation=\"ivlng\" delay=300p
++ sim_args=\[\"$vvp\" \"+gain_coefficient=$coefficient\" \"+conversions+$conversions\"\]
+.model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+.model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=200p t_fall=200p
+ainputs \[clk rst_n cmp1 cmp2\] \[d_clk d_rst_n d_cmp1 d_cmp2\] logic_in
+alogic \[d_clk d_rst_n d_cmp1 d_cmp2\] \[[join $digital { }]\] control_logic
+alines \[[join $digital { }]\] \[[join [lmap line $lines {set line ${line}_logic}] { }]\] logic_out
+$drivers"
+}

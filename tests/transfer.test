@@ -1,0 +1,45 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set script [file join $root scripts transfer.tcl]
+
+proc run_transfer {environment args} {
+    set saved [array get ::env]
+    foreach name [array names ::env SIGNOFF_*] {
+        unset ::env($name)
+    }
+    array set ::env $environment
+    set code [catch {exec tclsh $::script {*}$args 2>@1} output]
+    foreach name [array names ::env SIGNOFF_*] {
+        unset ::env($name)
+    }
+    array set ::env $saved
+    return [list $code $output]
+}
+
+set fake [list SIGNOFF_DIR [makeDirectory transfer_run] SIGNOFF_HEADER /nonexistent/header.spice \
+    SIGNOFF_NETLIST /nonexistent/cells.spice SIGNOFF_CORNER tt]
+
+test outside-signoff "a run outside signoff fails" -body {
+    run_transfer {} -0.9 0 0.9
+} -match glob -result {1 *SIGNOFF_DIR is not set*}
+
+test too-few-levels "two levels are refused" -body {
+    run_transfer $fake -0.9 0.9
+} -match glob -result {1 *three or more levels*}
+
+test garbled-level "a level that is no number is refused" -body {
+    run_transfer $fake -0.9 zero 0.9
+} -match glob -result {1 *'zero' is not a number*}
+
+test level-order "levels out of order are refused" -body {
+    run_transfer $fake 0.9 0 -0.9
+} -match glob -result {1 *ascending*}
+
+test missing-kit "a missing kit header fails the gain run" -body {
+    run_transfer $fake -0.9 0 0.9
+} -match glob -result {1 {transfer: *}}
+
+removeDirectory transfer_run
+cleanupTests

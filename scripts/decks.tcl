@@ -39,11 +39,12 @@ proc decks::write {path text} {
     close $handle
 }
 
-# ngspice in the background, one thread; close the channel to wait for it
+# ngspice in the background, one thread; closing the channel waits for it. The channel is
+# opened for writing because both output streams go to the log.
 proc decks::start {deck} {
     set folder [file dirname $deck]
     set log [file join $folder [file rootname [file tail $deck]].log]
-    return [open |[list /usr/bin/time -f "cpu_s = %U" ngspice -b $deck >& $log] r]
+    return [open |[list /usr/bin/time -f "cpu_s = %U" ngspice -b $deck >& $log] w]
 }
 
 proc decks::finish {channel} {

@@ -1,0 +1,5 @@
+#!/usr/bin/env bash
+set -e -o pipefail
+cd "$(dirname "$0")/../.."
+make -s test-recombination | tee build/tests/recombination.log
+grep -q " 0 failed" build/tests/recombination.log

@@ -4,7 +4,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists rtl transfer-tt test unit-tests signoff test-recombination cosim-smoke
+.PHONY: all netlists rtl transfer-tt test unit-tests signoff test-recombination cosim-smoke cm-drift
 all: netlists rtl transfer-tt
 
 netlists: $(NETLISTS)
@@ -47,3 +47,9 @@ signoff: netlists rtl
 	    echo "signoff run $$config"; \
 	    signoff run $$config || exit 1; \
 	done
+
+# 40 conversions at ss and ff, too long for CI; the table is committed
+cm-drift: netlists rtl
+	signoff sim sweeps/cm_drift.toml cm_drift
+	tclsh scripts/cm_table.tcl build/signoff/cm_drift.sim.cm_drift/spec/cm_drift > build/cm_drift.rst
+	mv build/cm_drift.rst doc/cm_drift.rst

@@ -123,7 +123,7 @@ module control (
       cmp1_clk    <= next_tick >= 5'd9 && next_tick <= 5'd19 && next_tick[0];
 
       smp2        <= next_tick >= 5'd21 && next_tick <= 5'd28;
-      tsmp2_early <= next_tick >= 5'd21 && next_tick <= 5'd27;
+      tsmp2_early <= next_tick >= 5'd21 && next_tick <= 5'd26;
       cmp2_clk    <= next_tick == 5'd30 || (next_tick <= 5'd8 && !next_tick[0]);
       cm2_reset   <= next_tick == 5'd20;
       en          <= next_tick >= 5'd20 && next_tick <= 5'd28;

@@ -95,7 +95,7 @@ proc decks::phase_lines {} {
 }
 
 # whole converter at one DC level (full-scale units) with the control in d_cosim
-proc decks::write_level {folder level coefficient {count {}}} {
+proc decks::write_level {folder level coefficient {count {}} {measures {}}} {
     variable tick
     variable reset_ns
     if {$count eq ""} {
@@ -152,6 +152,7 @@ echo \"vdda_v = $::env(SIGNOFF_VDD)\"
 echo \"vrefp_v = 1.3\"
 echo \"vrefn_v = 0.5\"
 echo \"vcm_v = 0.9\"
+$measures
 write [file join $folder level.raw]
 .endc
 .end

@@ -10,10 +10,8 @@ proc fail {message} {
     exit 1
 }
 
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        fail "$name is not set; run through signoff"
-    }
+if {[catch {decks::require_environment {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD}} message]} {
+    fail $message
 }
 if {$argc != 2} {
     fail "usage: cm_drift.tcl LEVEL CONVERSIONS"
@@ -34,8 +32,8 @@ for {set index 1} {$index <= $conversions} {incr index} {
 set folder [file join $::env(SIGNOFF_DIR) long]
 file mkdir $folder
 set deck [decks::write_level $folder $level 851 [expr {$conversions + 1}] $measures]
-if {[catch {decks::finish [decks::start $deck]} message]} {
-    fail "ngspice failed: $message"
+if {[catch {decks::finish [decks::start $deck] $deck} message]} {
+    fail $message
 }
 
 if {[catch {

@@ -10,6 +10,15 @@ namespace eval decks {
     variable periods 8.4
 }
 
+# a command bench runs only under signoff, which sets these
+proc decks::require_environment {names} {
+    foreach name $names {
+        if {![info exists ::env($name)] || $::env($name) eq ""} {
+            error "$name is not set; run through signoff"
+        }
+    }
+}
+
 proc decks::read_text {path} {
     if {![file readable $path]} {
         error "$path is missing"
@@ -47,8 +56,10 @@ proc decks::start {deck} {
     return [open |[list /usr/bin/time -f "cpu_s = %U" ngspice -b $deck >& $log] w]
 }
 
-proc decks::finish {channel} {
-    close $channel
+proc decks::finish {channel deck} {
+    if {[catch {close $channel} message]} {
+        error "ngspice failed on $deck ($message); see [file rootname $deck].log"
+    }
 }
 
 # the residue bench deck at this corner and seed, for the stage gain
@@ -60,7 +71,7 @@ proc decks::run_residue {work} {
     set body [join [lrange [split $source \n] 1 end] \n]
     set deck [file join $folder residue.sp]
     decks::write $deck [decks::assemble "residue gain run" $body]
-    decks::finish [decks::start $deck]
+    decks::finish [decks::start $deck] $deck
     set log [decks::read_text [file join $folder residue.log]]
     return [measure::log_value $log gain]
 }

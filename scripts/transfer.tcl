@@ -11,10 +11,8 @@ proc fail {message} {
 }
 
 # arguments and environment
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        fail "$name is not set; run through signoff"
-    }
+if {[catch {decks::require_environment {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD}} message]} {
+    fail $message
 }
 set levels $argv
 if {[llength $levels] < 3} {
@@ -55,12 +53,12 @@ foreach level $levels {
 set failures {}
 foreach run $runs {
     lassign $run level folder channel
-    if {[catch {close $channel} message]} {
+    if {[catch {decks::finish $channel [file join $folder level.sp]} message]} {
         lappend failures "level $level: $message"
     }
 }
 if {[llength $failures] > 0} {
-    fail "ngspice failed: [join $failures {; }]"
+    fail [join $failures "\n"]
 }
 
 # figures of each level

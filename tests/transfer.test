@@ -19,7 +19,7 @@ proc run_transfer {environment args} {
 }
 
 set fake [list SIGNOFF_DIR [makeDirectory transfer_run] SIGNOFF_HEADER /nonexistent/header.spice \
-    SIGNOFF_NETLIST /nonexistent/cells.spice SIGNOFF_CORNER tt]
+    SIGNOFF_NETLIST /nonexistent/cells.spice SIGNOFF_VDD 1.8]
 
 test outside-signoff "a run outside signoff fails" -body {
     run_transfer {} -0.9 0 0.9
@@ -39,7 +39,7 @@ test level-order "levels out of order are refused" -body {
 
 test missing-kit "a missing kit header fails the gain run" -body {
     run_transfer $fake -0.9 0 0.9
-} -match glob -result {1 {transfer: *}}
+} -match glob -result {1 {transfer: ngspice failed on *residue.sp*}}
 
 removeDirectory transfer_run
 cleanupTests

@@ -40,15 +40,15 @@ seeds of the row.
 | startup | at most 2 mV | 0.26 (tt), 0.22 (ss), 0.74 (ff) mV | startup, nominal, schematic |
 | transfer_typical_monotonic | 0 | 0 | transfer_tt, tt, schematic |
 | transfer_typical_linearity | at most 1.5 LSB | 0.17 LSB | transfer_tt, tt, schematic |
-| transfer_corners | at most 2 LSB | TRANSFER_CORNERS | transfer, tt ss ff, 2 seeds each, schematic |
+| transfer_corners | at most 2 LSB | 0.12 to 0.34 LSB | transfer, tt ss ff, 2 seeds each, schematic |
 | analog_power | at most 120 uW | 40.0 uW | transfer_tt, tt, schematic |
 | analog_power_stretch | at most 70 uW | 40.0 uW | transfer_tt, tt, schematic |
 | sndr | at least 64 dB | not built | the model is not built yet |
 | model_agreement | at most 1 LSB | not built | the model is not built yet |
 
 Project rows from the design review: the end-point span of the transfer runs lies within 32 codes of
-14746 (8.6 codes in transfer_tt, SPAN_CORNERS in transfer), the stage-2 codes at +-0.9 FS stay
-within 1 to 62 (STAGE2_CORNERS), and cm_carry is at most 0.5 (0.02 to 0.06 in residue).
+14746 (8.6 codes in transfer_tt, 0.4 to 6.1 codes in transfer), the stage-2 codes at +-0.9 FS stay
+within 1 to 62 (15 to 56 seen), and cm_carry is at most 0.5 (0.02 to 0.06 in residue).
 
 Further figures of these runs: residue stage gain 15.93 to 16.11, k1 1.017 to 1.086, settling done
 31 to 132 ns into amplify, ring-amplifier power 30.5 uW at tt. One whole-converter level took 336

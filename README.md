@@ -51,7 +51,8 @@ Project rows from the design review: the end-point span of the transfer runs lie
 within 1 to 62 (15 to 56 seen), and cm_carry is at most 0.5 (0.02 to 0.06 in residue).
 
 Further figures of these runs: residue stage gain 15.93 to 16.11, k1 1.017 to 1.086, settling done
-31 to 132 ns into amplify, ring-amplifier power 30.5 uW at tt. One whole-converter level took 336
+31 to 132 ns into amplify, ring-amplifier power 30.5 uW at tt, macro power 15 to 17 uW at ss and
+97 to 106 uW at ff (transfer). One whole-converter level took 336
 to 464 s of CPU time (transfer and transfer_tt at tt, several runs sharing the machine). The saved
 nodes of each level (residue outputs, CDAC top plates, both comparator outputs and the cs2, cs1a,
 cs1b and amp phase lines) are in `level.raw` of each `level_N` folder of the transfer_tt run, for

@@ -25,9 +25,11 @@ every iteration. Measured on this machine, one thread each:
      - 32 s
    * - one level of 8.5 us, alone beside two other simulations
      - 227 s
-   * - one of the five transfer_tt levels, run together beside three helper simulations
+   * - one of the five transfer_tt levels, run together beside three other simulations
        (``signoff sim signoff/rigshape.toml transfer_tt --corner tt``)
      - 464 s
+   * - transfer_tt in the CI run of ``signoff run signoff/rigshape.toml``, beside every other bench
+     - 502 s
 
 Fix
 ---

@@ -26,10 +26,11 @@ and two alternating C_RES1 sets and fed back, giving NTF = (1 - 1.949 z^-1 + z^-
 
 ## Results
 
-Every figure below comes from simulations of the schematic netlists (no layout is drawn yet), made
-on this machine with `signoff sim signoff/rigshape.toml BENCH` on the day of this revision. The
-CI run of `signoff run signoff/rigshape.toml` repeats all of them. "Seeds" are the fixed mismatch
-seeds of the row.
+Every figure below comes from simulations of the schematic netlists (no layout is drawn yet), in
+the run of `.ci/run` on a clean clone of this revision: `signoff run signoff/rigshape.toml` ended
+SIGNOFF OPEN (every miss is a part listed in signoff/pending), its spec check took 1945 s on 8
+cores, and the project's own tests ended 29 passed, 0 failed. "Seeds" are the fixed mismatch seeds
+of the row.
 
 | Row | Limit | Result | Bench, corners, netlist |
 |---|---|---|---|
@@ -39,7 +40,7 @@ seeds of the row.
 | coefficient_a | 1.9198 to 1.9782 | 1.9327 to 1.9734 | residue, tt ss ff, 3 seeds each, schematic |
 | startup | at most 2 mV | 0.26 (tt), 0.22 (ss), 0.74 (ff) mV | startup, nominal, schematic |
 | transfer_typical_monotonic | 0 | 0 | transfer_tt, tt, schematic |
-| transfer_typical_linearity | at most 1.5 LSB | 0.17 LSB | transfer_tt, tt, schematic |
+| transfer_typical_linearity | at most 1.5 LSB | 0.10 LSB | transfer_tt, tt, schematic |
 | transfer_corners | at most 2 LSB | 0.12 to 0.34 LSB | transfer, tt ss ff, 2 seeds each, schematic |
 | analog_power | at most 120 uW | 40.0 uW | transfer_tt, tt, schematic |
 | analog_power_stretch | at most 70 uW | 40.0 uW | transfer_tt, tt, schematic |
@@ -47,13 +48,13 @@ seeds of the row.
 | model_agreement | at most 1 LSB | not built | the model is not built yet |
 
 Project rows from the design review: the end-point span of the transfer runs lies within 32 codes of
-14746 (8.6 codes in transfer_tt, 0.4 to 6.1 codes in transfer), the stage-2 codes at +-0.9 FS stay
+14746 (3.6 codes in transfer_tt, 0.4 to 6.1 codes in transfer), the stage-2 codes at +-0.9 FS stay
 within 1 to 62 (15 to 56 seen), and cm_carry is at most 0.5 (0.02 to 0.06 in residue).
 
-Further figures of these runs: residue stage gain 15.93 to 16.11, k1 1.017 to 1.086, settling done
-31 to 132 ns into amplify, ring-amplifier power 30.5 uW at tt, macro power 15 to 17 uW at ss and
-97 to 106 uW at ff (transfer). One whole-converter level took 336
-to 464 s of CPU time (transfer and transfer_tt at tt, several runs sharing the machine). The saved
+Further figures of this run: residue stage gain 15.94 to 16.11, k1 1.017 to 1.086, settling done
+31 to 132 ns into amplify, ring-amplifier power 27.6 to 31.6 uW at tt, macro power 15 to 17 uW at ss and
+97 to 106 uW at ff (transfer). One whole-converter level of transfer_tt took 502 s of CPU time
+(cpu_s) with every bench of the run sharing the machine, and 227 s alone. The saved
 nodes of each level (residue outputs, CDAC top plates, both comparator outputs and the cs2, cs1a,
 cs1b and amp phase lines) are in `level.raw` of each `level_N` folder of the transfer_tt run, for
 example build/signoff/rigshape/spec/transfer_tt/tt/level_0/level.raw after `make test`.

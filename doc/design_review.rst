@@ -107,8 +107,8 @@ Second set of cases
      - The frozen auto-zero noise of C_AZ was missing from the noise budget. A 5 fF gate with a
        20 fF C_AZ alone gives 1.06e-7 V^2 in band, more than the whole 64 dB budget.
      - high
-     - C_AZ is sized from its noise as well as from the gate ratio (16 units or more per side,
-       about 8e-9 V^2 in band at 85 C and cap_low). The model will carry it as a named term.
+     - C_AZ is sized from its noise as well as from the gate ratio: 24 units a side, about
+       5e-9 V^2 in band at 85 C and cap_low. The model will carry it as a named term.
      - the model's noise terms (signoff/pending, model).
    * - S3
      - The start-up figure compares the second amplify phase with its own end, so an amplifier

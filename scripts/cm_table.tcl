@@ -1,7 +1,9 @@
 # writes the common-mode record of `make cm-drift` as a reStructuredText page
 # usage: tclsh scripts/cm_table.tcl RUN_FOLDER > doc/cm_drift.rst
 
-source [file join [file dirname [file normalize [info script]]] measure.tcl]
+set script_dir [file dirname [file normalize [info script]]]
+source [file join $script_dir measure.tcl]
+source [file join $script_dir decks.tcl]
 
 if {$argc != 1} {
     puts stderr "usage: cm_table.tcl RUN_FOLDER"
@@ -10,15 +12,8 @@ if {$argc != 1} {
 set run [lindex $argv 0]
 set corners {ss ff}
 foreach corner $corners {
-    set path [file join $run $corner command.log]
-    if {![file readable $path]} {
-        puts stderr "cm_table: $path is missing"
-        exit 1
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
     if {[catch {
+        set text [decks::read_text [file join $run $corner command.log]]
         for {set index 1} {$index <= 40} {incr index} {
             set value($corner,$index) [measure::log_value $text amplify_${index}_cm_v]
         }

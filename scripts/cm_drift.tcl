@@ -17,8 +17,8 @@ if {$argc != 2} {
     fail "usage: cm_drift.tcl LEVEL CONVERSIONS"
 }
 lassign $argv level conversions
-if {![string is double -strict $level] || abs($level) > 1.0} {
-    fail "level '$level' is not a number within +-1 full scale"
+if {[catch {decks::check_level $level} message]} {
+    fail $message
 }
 if {![string is integer -strict $conversions] || $conversions < 20} {
     fail "conversions '$conversions' is not a count of 20 or more"

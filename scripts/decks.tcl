@@ -19,6 +19,13 @@ proc decks::require_environment {names} {
     }
 }
 
+# a DC input level in full-scale units
+proc decks::check_level {level} {
+    if {![string is double -strict $level] || abs($level) > 1.0} {
+        error "level '$level' is not a number within +-1 full scale"
+    }
+}
+
 proc decks::read_text {path} {
     if {![file readable $path]} {
         error "$path is missing"

@@ -19,8 +19,8 @@ if {[llength $levels] < 3} {
     fail "give three or more levels in full-scale units"
 }
 foreach level $levels {
-    if {![string is double -strict $level] || abs($level) > 1.0} {
-        fail "level '$level' is not a number within +-1 full scale"
+    if {[catch {decks::check_level $level} message]} {
+        fail $message
     }
 }
 if {[lsort -real $levels] ne $levels} {

@@ -4,8 +4,8 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists rtl transfer-tt test unit-tests signoff test-recombination cosim-smoke cm-drift
-all: netlists rtl transfer-tt
+.PHONY: all netlists rtl transfer-tt test unit-tests signoff test-recombination cosim-smoke cm-drift layout layout-plot mismatch crossed dead-zone-check
+all: netlists rtl layout transfer-tt
 
 netlists: $(NETLISTS)
 
@@ -16,6 +16,20 @@ build/xschem/%.spice: xschem/%.sch
 	@grep -q '^\.ends' $@ || { echo "netlist of $< is incomplete" >&2; rm -f $@; exit 1; }
 
 rtl: build/rtl/control_cosim.vvp
+
+layout: build/layout/residue.gds
+
+# Magic takes its commands on standard input
+build/layout/residue.gds: layout/residue.tcl layout/ringamp.tcl
+	@mkdir -p $(@D)
+	cd $(@D) && printf 'source ../../layout/residue.tcl\nload residue\ngds write residue.gds\nquit -noprompt\n' | \
+	    magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc > residue.log 2>&1
+	@grep -q 'Generating output for cell residue' $(@D)/residue.log || { echo "magic wrote no residue layout, see $(@D)/residue.log" >&2; rm -f $@; exit 1; }
+
+layout-plot: doc/residue_layout.png
+
+doc/residue_layout.png: build/layout/residue.gds scripts/layout_plot.py
+	$(PYTHON_EXE) scripts/layout_plot.py $< $@
 
 build/rtl/control_cosim.vvp: rtl/control_cosim.sv rtl/control.sv
 	@mkdir -p $(@D)
@@ -34,22 +48,57 @@ cosim-smoke: build/rtl/control_cosim.vvp
 	grep -E '^[a-z0-9_]+ = ' build/cosim_smoke.log
 	grep -qx 'failures = 0' build/cosim_smoke.log
 
-transfer-tt: netlists rtl
+transfer-tt: netlists rtl layout
 	signoff sim signoff/rigshape.toml transfer_tt --corner tt
 
 test: unit-tests signoff
 
-unit-tests: netlists rtl
+unit-tests: netlists rtl layout
 	tclsh tests/all.tcl build/tests/summary
 
-signoff: netlists rtl
+signoff: netlists rtl layout
 	@for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
 	    signoff run $$config || exit 1; \
 	done
 
 # 40 conversions at ss and ff, too long for CI; the table is committed
-cm-drift: netlists rtl
+cm-drift: netlists rtl layout
 	signoff sim sweeps/cm_drift.toml cm_drift
 	tclsh scripts/cm_table.tcl build/signoff/cm_drift.sim.cm_drift/spec/cm_drift > build/cm_drift.rst
 	mv build/cm_drift.rst doc/cm_drift.rst
+
+SWEEP_JOBS ?= $(shell nproc)
+
+# 30 mismatch seeds of the residue stage at tt, ss and ff, too long for CI; the page is committed
+mismatch: netlists rtl layout
+	@rm -rf build/mismatch && mkdir -p build/mismatch
+	@for corner in tt ss ff; do \
+	    echo "signoff sim signoff/rigshape.toml residue --corner $$corner --samples 30"; \
+	    signoff sim -j $(SWEEP_JOBS) signoff/rigshape.toml residue --corner $$corner --samples 30 --out build/mismatch/$$corner \
+	        > build/mismatch/$$corner.log 2>&1 || { cat build/mismatch/$$corner.log; exit 1; }; \
+	done
+	tclsh scripts/mismatch_table.tcl build/mismatch > build/mismatch.rst
+	mv build/mismatch.rst doc/mismatch.rst
+
+# block benches at the crossings of process, supply, temperature and passives; the page is committed
+crossed: netlists rtl layout
+	@rm -rf build/crossed && mkdir -p build/crossed
+	@for bench in residue startup comparator cdac; do \
+	    echo "signoff sim sweeps/crossed.toml $$bench"; \
+	    signoff sim -j $(SWEEP_JOBS) sweeps/crossed.toml $$bench --out build/crossed/$$bench \
+	        > build/crossed/$$bench.log 2>&1 || { cat build/crossed/$$bench.log; exit 1; }; \
+	done
+	tclsh scripts/crossed_table.tcl build/crossed > build/crossed_corners.rst
+	mv build/crossed_corners.rst doc/crossed_corners.rst
+
+# the residue bench with both dead zones shorted, on a patched copy of the project, to show that its
+# solver set-up still sees a ring; the figures are recorded in doc/design_review.rst
+dead-zone-check:
+	@rm -rf build/dead_zone && mkdir -p build/dead_zone
+	rsync -a --exclude build --exclude .git ./ build/dead_zone/
+	cd build/dead_zone && patch -p1 < tests/cases/dead_zone_shorted.patch
+	$(MAKE) -C build/dead_zone netlists rtl layout
+	@# rows are expected to miss here, so the exit status of the run is printed, not taken
+	cd build/dead_zone && signoff sim -j $(SWEEP_JOBS) --schematic signoff/rigshape.toml residue --corner tt; \
+	    echo "signoff sim ended with status $$?"

@@ -50,34 +50,34 @@ vcmp1 l_cmp1 0 pwl(0 0 {9*tick} 0 {9*tick+1n} {vdd} {10*tick} {vdd} {10*tick+1n}
 + {17*tick+1n} {vdd} {18*tick} {vdd} {18*tick+1n} 0 {19*tick} 0 {19*tick+1n} {vdd} {20*tick} {vdd}
 + {20*tick+1n} 0 {32*tick} 0) r=0
 xcmp1 l_cmp1 cmp1 cmp1_b vdd vss swdrv m=2
-vcm1_0 l_cm1_0 0 pulse(0 {vdd} {8.5*tick} 1n 1n {1.5*tick-1n} {32*tick})
+vcm1_0 l_cm1_0 0 pulse(0 {vdd} {8.5*tick} 1n 1n {1*tick-1n} {32*tick})
 xcm1_0 l_cm1_0 cm1_0 cm1_0_b vdd vss swdrv
-vcm1_1 l_cm1_1 0 pulse(0 {vdd} {8.5*tick} 1n 1n {3.5*tick-1n} {32*tick})
+vcm1_1 l_cm1_1 0 pulse(0 {vdd} {8.5*tick} 1n 1n {3*tick-1n} {32*tick})
 xcm1_1 l_cm1_1 cm1_1 cm1_1_b vdd vss swdrv
-vcm1_2 l_cm1_2 0 pulse(0 {vdd} {8.5*tick} 1n 1n {5.5*tick-1n} {32*tick})
+vcm1_2 l_cm1_2 0 pulse(0 {vdd} {8.5*tick} 1n 1n {5*tick-1n} {32*tick})
 xcm1_2 l_cm1_2 cm1_2 cm1_2_b vdd vss swdrv
-vcm1_3 l_cm1_3 0 pulse(0 {vdd} {8.5*tick} 1n 1n {7.5*tick-1n} {32*tick})
+vcm1_3 l_cm1_3 0 pulse(0 {vdd} {8.5*tick} 1n 1n {7*tick-1n} {32*tick})
 xcm1_3 l_cm1_3 cm1_3 cm1_3_b vdd vss swdrv
-vcm1_4 l_cm1_4 0 pulse(0 {vdd} {8.5*tick} 1n 1n {9.5*tick-1n} {32*tick})
+vcm1_4 l_cm1_4 0 pulse(0 {vdd} {8.5*tick} 1n 1n {9*tick-1n} {32*tick})
 xcm1_4 l_cm1_4 cm1_4 cm1_4_b vdd vss swdrv
-vcm1_5 l_cm1_5 0 pulse(0 {vdd} {8.5*tick} 1n 1n {11.5*tick-1n} {32*tick})
+vcm1_5 l_cm1_5 0 pulse(0 {vdd} {8.5*tick} 1n 1n {11*tick-1n} {32*tick})
 xcm1_5 l_cm1_5 cm1_5 cm1_5_b vdd vss swdrv
-vup1_0 l_up1_0 0 pulse(0 {vdd} {10*tick} 1n 1n {22*tick-1n} {32*tick})
+vup1_0 l_up1_0 0 pulse(0 {vdd} {10*tick} 1n 1n {21.5*tick-1n} {32*tick})
 xup1_0 l_up1_0 up1_0 up1_0_b vdd vss swdrv
 xdn1_0 vss dn1_0 dn1_0_b vdd vss swdrv
-vdn1_1 l_dn1_1 0 pulse(0 {vdd} {12*tick} 1n 1n {20*tick-1n} {32*tick})
+vdn1_1 l_dn1_1 0 pulse(0 {vdd} {12*tick} 1n 1n {19.5*tick-1n} {32*tick})
 xdn1_1 l_dn1_1 dn1_1 dn1_1_b vdd vss swdrv
 xup1_1 vss up1_1 up1_1_b vdd vss swdrv
-vup1_2 l_up1_2 0 pulse(0 {vdd} {14*tick} 1n 1n {18*tick-1n} {32*tick})
+vup1_2 l_up1_2 0 pulse(0 {vdd} {14*tick} 1n 1n {17.5*tick-1n} {32*tick})
 xup1_2 l_up1_2 up1_2 up1_2_b vdd vss swdrv
 xdn1_2 vss dn1_2 dn1_2_b vdd vss swdrv
-vup1_3 l_up1_3 0 pulse(0 {vdd} {16*tick} 1n 1n {16*tick-1n} {32*tick})
+vup1_3 l_up1_3 0 pulse(0 {vdd} {16*tick} 1n 1n {15.5*tick-1n} {32*tick})
 xup1_3 l_up1_3 up1_3 up1_3_b vdd vss swdrv
 xdn1_3 vss dn1_3 dn1_3_b vdd vss swdrv
-vdn1_4 l_dn1_4 0 pulse(0 {vdd} {18*tick} 1n 1n {14*tick-1n} {32*tick})
+vdn1_4 l_dn1_4 0 pulse(0 {vdd} {18*tick} 1n 1n {13.5*tick-1n} {32*tick})
 xdn1_4 l_dn1_4 dn1_4 dn1_4_b vdd vss swdrv
 xup1_4 vss up1_4 up1_4_b vdd vss swdrv
-vup1_5 l_up1_5 0 pulse(0 {vdd} {20*tick} 1n 1n {12*tick-1n} {32*tick})
+vup1_5 l_up1_5 0 pulse(0 {vdd} {20*tick} 1n 1n {11.5*tick-1n} {32*tick})
 xup1_5 l_up1_5 up1_5 up1_5_b vdd vss swdrv
 xdn1_5 vss dn1_5 dn1_5_b vdd vss swdrv
 xdac1p top1p in1p refp1 refn1 vcm1 smp1 smp1_b tsmp1 tsmp1_b up1_0_b up1_1_b up1_2_b up1_3_b up1_4_b
@@ -102,40 +102,40 @@ vcmp2 l_cmp2 0 pwl(0 0 {9*tick} 0 {9*tick+1n} {vdd} {10*tick} {vdd} {10*tick+1n}
 + {17*tick+1n} {vdd} {18*tick} {vdd} {18*tick+1n} 0 {19*tick} 0 {19*tick+1n} {vdd} {20*tick} {vdd}
 + {20*tick+1n} 0 {32*tick} 0) r=0
 xcmp2 l_cmp2 cmp2 cmp2_b vdd vss swdrv m=2
-vcm2_0 l_cm2_0 0 pwl(0 {vdd} 1n 0 {8.5*tick} 0 {8.5*tick+1n} {vdd} {10*tick} {vdd} {10*tick+1n} 0
-+ {31*tick} 0 {31*tick+1n} {vdd} {32*tick} {vdd}) r=0
+vcm2_0 l_cm2_0 0 pwl(0 0 {8.5*tick} 0 {8.5*tick+1n} {vdd} {9.5*tick} {vdd} {9.5*tick+1n} 0
++ {30.5*tick} 0 {30.5*tick+1n} {vdd} {31.5*tick} {vdd} {31.5*tick+1n} 0 {32*tick} 0) r=0
 xcm2_0 l_cm2_0 cm2_0 cm2_0_b vdd vss swdrv
-vcm2_1 l_cm2_1 0 pwl(0 {vdd} 1n 0 {8.5*tick} 0 {8.5*tick+1n} {vdd} {12*tick} {vdd} {12*tick+1n} 0
-+ {31*tick} 0 {31*tick+1n} {vdd} {32*tick} {vdd}) r=0
+vcm2_1 l_cm2_1 0 pwl(0 0 {8.5*tick} 0 {8.5*tick+1n} {vdd} {11.5*tick} {vdd} {11.5*tick+1n} 0
++ {30.5*tick} 0 {30.5*tick+1n} {vdd} {31.5*tick} {vdd} {31.5*tick+1n} 0 {32*tick} 0) r=0
 xcm2_1 l_cm2_1 cm2_1 cm2_1_b vdd vss swdrv
-vcm2_2 l_cm2_2 0 pwl(0 {vdd} 1n 0 {8.5*tick} 0 {8.5*tick+1n} {vdd} {14*tick} {vdd} {14*tick+1n} 0
-+ {31*tick} 0 {31*tick+1n} {vdd} {32*tick} {vdd}) r=0
+vcm2_2 l_cm2_2 0 pwl(0 0 {8.5*tick} 0 {8.5*tick+1n} {vdd} {13.5*tick} {vdd} {13.5*tick+1n} 0
++ {30.5*tick} 0 {30.5*tick+1n} {vdd} {31.5*tick} {vdd} {31.5*tick+1n} 0 {32*tick} 0) r=0
 xcm2_2 l_cm2_2 cm2_2 cm2_2_b vdd vss swdrv
-vcm2_3 l_cm2_3 0 pwl(0 {vdd} 1n 0 {8.5*tick} 0 {8.5*tick+1n} {vdd} {16*tick} {vdd} {16*tick+1n} 0
-+ {31*tick} 0 {31*tick+1n} {vdd} {32*tick} {vdd}) r=0
+vcm2_3 l_cm2_3 0 pwl(0 0 {8.5*tick} 0 {8.5*tick+1n} {vdd} {15.5*tick} {vdd} {15.5*tick+1n} 0
++ {30.5*tick} 0 {30.5*tick+1n} {vdd} {31.5*tick} {vdd} {31.5*tick+1n} 0 {32*tick} 0) r=0
 xcm2_3 l_cm2_3 cm2_3 cm2_3_b vdd vss swdrv
-vcm2_4 l_cm2_4 0 pwl(0 {vdd} 1n 0 {8.5*tick} 0 {8.5*tick+1n} {vdd} {18*tick} {vdd} {18*tick+1n} 0
-+ {31*tick} 0 {31*tick+1n} {vdd} {32*tick} {vdd}) r=0
+vcm2_4 l_cm2_4 0 pwl(0 0 {8.5*tick} 0 {8.5*tick+1n} {vdd} {17.5*tick} {vdd} {17.5*tick+1n} 0
++ {30.5*tick} 0 {30.5*tick+1n} {vdd} {31.5*tick} {vdd} {31.5*tick+1n} 0 {32*tick} 0) r=0
 xcm2_4 l_cm2_4 cm2_4 cm2_4_b vdd vss swdrv
-vcm2_5 l_cm2_5 0 pwl(0 {vdd} 1n 0 {8.5*tick} 0 {8.5*tick+1n} {vdd} {20*tick} {vdd} {20*tick+1n} 0
-+ {31*tick} 0 {31*tick+1n} {vdd} {32*tick} {vdd}) r=0
+vcm2_5 l_cm2_5 0 pwl(0 0 {8.5*tick} 0 {8.5*tick+1n} {vdd} {19.5*tick} {vdd} {19.5*tick+1n} 0
++ {30.5*tick} 0 {30.5*tick+1n} {vdd} {31.5*tick} {vdd} {31.5*tick+1n} 0 {32*tick} 0) r=0
 xcm2_5 l_cm2_5 cm2_5 cm2_5_b vdd vss swdrv
-vup2_0 l_up2_0 0 pulse(0 {vdd} {10*tick} 1n 1n {21*tick-1n} {32*tick})
+vup2_0 l_up2_0 0 pulse(0 {vdd} {10*tick} 1n 1n {20*tick-1n} {32*tick})
 xup2_0 l_up2_0 up2_0 up2_0_b vdd vss swdrv
 xdn2_0 vss dn2_0 dn2_0_b vdd vss swdrv
-vdn2_1 l_dn2_1 0 pulse(0 {vdd} {12*tick} 1n 1n {19*tick-1n} {32*tick})
+vdn2_1 l_dn2_1 0 pulse(0 {vdd} {12*tick} 1n 1n {18*tick-1n} {32*tick})
 xdn2_1 l_dn2_1 dn2_1 dn2_1_b vdd vss swdrv
 xup2_1 vss up2_1 up2_1_b vdd vss swdrv
-vdn2_2 l_dn2_2 0 pulse(0 {vdd} {14*tick} 1n 1n {17*tick-1n} {32*tick})
+vdn2_2 l_dn2_2 0 pulse(0 {vdd} {14*tick} 1n 1n {16*tick-1n} {32*tick})
 xdn2_2 l_dn2_2 dn2_2 dn2_2_b vdd vss swdrv
 xup2_2 vss up2_2 up2_2_b vdd vss swdrv
-vup2_3 l_up2_3 0 pulse(0 {vdd} {16*tick} 1n 1n {15*tick-1n} {32*tick})
+vup2_3 l_up2_3 0 pulse(0 {vdd} {16*tick} 1n 1n {14*tick-1n} {32*tick})
 xup2_3 l_up2_3 up2_3 up2_3_b vdd vss swdrv
 xdn2_3 vss dn2_3 dn2_3_b vdd vss swdrv
-vup2_4 l_up2_4 0 pulse(0 {vdd} {18*tick} 1n 1n {13*tick-1n} {32*tick})
+vup2_4 l_up2_4 0 pulse(0 {vdd} {18*tick} 1n 1n {12*tick-1n} {32*tick})
 xup2_4 l_up2_4 up2_4 up2_4_b vdd vss swdrv
 xdn2_4 vss dn2_4 dn2_4_b vdd vss swdrv
-vdn2_5 l_dn2_5 0 pulse(0 {vdd} {20*tick} 1n 1n {11*tick-1n} {32*tick})
+vdn2_5 l_dn2_5 0 pulse(0 {vdd} {20*tick} 1n 1n {10*tick-1n} {32*tick})
 xdn2_5 l_dn2_5 dn2_5 dn2_5_b vdd vss swdrv
 xup2_5 vss up2_5 up2_5_b vdd vss swdrv
 xdac2p top2p in2p refp2 refn2 vcm2 smp2 smp2_b tsmp2 tsmp2_b up2_0_b up2_1_b up2_2_b up2_3_b up2_4_b

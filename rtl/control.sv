@@ -84,11 +84,14 @@ module control (
   assign share        = stage2_valid && !overload;
 
   // phase lines on the rising edge
+  logic [5:0] up1_held;
+  logic [5:0] dn1_held;
   logic [5:0] cm1_pending;
   logic [5:0] cm2_pending;
-  logic       cm2_reset;
   logic       tsmp1_early;
   logic       tsmp2_early;
+  logic [2:0] rst_pending;
+  logic [2:0] rst_overload;
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
@@ -96,16 +99,17 @@ module control (
       tsmp1_early <= 1'b1;
       az          <= 1'b1;
       cmp1_clk    <= 1'b0;
-      up1         <= 6'd0;
-      dn1         <= 6'd0;
+      up1_held    <= 6'd0;
+      dn1_held    <= 6'd0;
       cm1_pending <= 6'd0;
       smp2        <= 1'b0;
-      tsmp2_early <= 1'b0;
+      // cdac2 top plates held at vcm in reset, because the native sharing switches conduct
+      // while a plate floats near ground after power-up
+      tsmp2_early <= 1'b1;
       cmp2_clk    <= 1'b0;
       up2         <= 6'd0;
       dn2         <= 6'd0;
       cm2_pending <= 6'h3f;
-      cm2_reset   <= 1'b0;
       en          <= 1'b0;
       amp         <= 1'b0;
       fb1a        <= 1'b0;
@@ -113,9 +117,8 @@ module control (
       cs2         <= 1'b0;
       cs1a        <= 1'b0;
       cs1b        <= 1'b0;
-      rst2        <= 1'b1;
-      rst1a       <= 1'b1;
-      rst1b       <= 1'b1;
+      rst_pending <= 3'b111;
+      rst_overload <= 3'b000;
     end else begin
       smp1        <= next_tick <= 5'd7;
       tsmp1_early <= next_tick <= 5'd6;
@@ -125,23 +128,22 @@ module control (
       smp2        <= next_tick >= 5'd21 && next_tick <= 5'd28;
       tsmp2_early <= next_tick >= 5'd21 && next_tick <= 5'd26;
       cmp2_clk    <= next_tick == 5'd30 || (next_tick <= 5'd8 && !next_tick[0]);
-      cm2_reset   <= next_tick == 5'd20;
       en          <= next_tick >= 5'd20 && next_tick <= 5'd28;
       amp         <= next_tick >= 5'd21 && next_tick <= 5'd28;
 
       for (int k = 0; k < 6; k++) begin
         if (next_tick == 5'd0) begin
-          up1[k] <= 1'b0;
-          dn1[k] <= 1'b0;
+          up1_held[k] <= 1'b0;
+          dn1_held[k] <= 1'b0;
         end else if (decide1[k]) begin
-          up1[k] <= cmp1;
-          dn1[k] <= !cmp1;
+          up1_held[k] <= cmp1;
+          dn1_held[k] <= !cmp1;
         end
 
         if (next_tick == 5'd8)   cm1_pending[k] <= 1'b1;
         else if (decide1[k])     cm1_pending[k] <= 1'b0;
 
-        if (next_tick == 5'd20) begin
+        if (next_tick == 5'd19) begin
           up2[k] <= 1'b0;
           dn2[k] <= 1'b0;
         end else if (decide2[k]) begin
@@ -149,9 +151,9 @@ module control (
           dn2[k] <= !cmp2;
         end
 
-        // also cleared at 21, because bit 0 gets no decision in the first period after reset
+        // also cleared at 20, because bit 0 gets no decision in the first period after reset
         if (next_tick == 5'd29)                     cm2_pending[k] <= 1'b1;
-        else if (decide2[k] || next_tick == 5'd21)  cm2_pending[k] <= 1'b0;
+        else if (decide2[k] || next_tick == 5'd20)  cm2_pending[k] <= 1'b0;
       end
 
       // error-feedback sets, set a on even periods
@@ -160,9 +162,12 @@ module control (
       cs2   <= next_tick == 5'd10 && share;
       cs1a  <= next_tick == 5'd12 &&  odd_period && share;
       cs1b  <= next_tick == 5'd12 && !odd_period && share;
-      rst2  <= next_tick >= 5'd29 || (next_tick == 5'd10 && !share);
-      rst1a <= (next_tick >= 5'd29 && !odd_period) || (next_tick == 5'd12 &&  odd_period && !share);
-      rst1b <= (next_tick >= 5'd29 &&  odd_period) || (next_tick == 5'd12 && !odd_period && !share);
+
+      // resets of set b, set a and C_RES2 after amplify, or in place of sharing on overload
+      rst_pending  <= {next_tick >= 5'd29 && odd_period, next_tick >= 5'd29 && !odd_period,
+                       next_tick >= 5'd29};
+      rst_overload <= {next_tick == 5'd12 && !odd_period && !share,
+                       next_tick == 5'd12 && odd_period && !share, next_tick == 5'd10 && !share};
     end
 
   // half-tick copies on the falling edge
@@ -170,26 +175,39 @@ module control (
   logic       tsmp2_late;
   logic [5:0] cm1_late;
   logic [5:0] cm2_late;
+  logic       cm2_reset;
+  logic       stage1_kept;
+  logic [2:0] rst_late;
 
   always_ff @(negedge clk or negedge reset_n)
     if (!reset_n) begin
-      tsmp1_late <= 1'b1;
-      tsmp2_late <= 1'b0;
-      cm1_late   <= 6'd0;
-      cm2_late   <= 6'h3f;
+      tsmp1_late  <= 1'b1;
+      tsmp2_late  <= 1'b1;
+      cm1_late    <= 6'd0;
+      cm2_late    <= 6'h3f;
+      cm2_reset   <= 1'b0;
+      stage1_kept <= 1'b1;
+      rst_late    <= 3'b111;
     end else begin
-      tsmp1_late <= tsmp1_early;
-      tsmp2_late <= tsmp2_early;
-      cm1_late   <= cm1_pending;
-      cm2_late   <= cm2_pending;
+      tsmp1_late  <= tsmp1_early;
+      tsmp2_late  <= tsmp2_early;
+      cm1_late    <= cm1_pending & ~decide1;
+      cm2_late    <= cm2_pending & ~decide2;
+      cm2_reset   <= tick == 5'd19;
+      stage1_kept <= tick != 5'd31;
+      rst_late    <= rst_pending;
     end
 
-  // Each of these lines joins a rising-edge and a falling-edge flop that never
-  // change on the same edge, so the gate cannot glitch.
+  // Each of these lines joins rising-edge and falling-edge flops that never change on the
+  // same edge, so the gate cannot glitch. A switch that takes over a node closes half a tick
+  // after the one it replaces has opened, so that the driver skew never joins two sources.
   assign tsmp1 = tsmp1_early | tsmp1_late;
   assign tsmp2 = tsmp2_early | tsmp2_late;
+  assign up1   = up1_held & {6{stage1_kept}};
+  assign dn1   = dn1_held & {6{stage1_kept}};
   assign cm1   = cm1_pending & cm1_late;
   assign cm2   = {6{cm2_reset}} | (cm2_pending & cm2_late);
+  assign {rst1b, rst1a, rst2} = rst_overload | (rst_pending & rst_late);
 
   // recombination
   logic [5:0]         stage1_code;
@@ -199,7 +217,7 @@ module control (
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n)                stage1_code <= 6'd0;
-    else if (next_tick == 5'd0)  stage1_code <= up1;
+    else if (next_tick == 5'd0)  stage1_code <= up1_held;
 
   // bit weights 52 32 20 12 8 4 units in steps of 4 units
   assign d1_value = $signed({1'b0, 6'(13 * stage1_code[0] + 8 * stage1_code[1] + 5 * stage1_code[2]

@@ -36,13 +36,36 @@ proc decks::read_text {path} {
     return $text
 }
 
-# a project deck made whole: kit header, cell netlists, absolute includes
+# names of the subcircuits that a netlist file defines
+proc decks::subcircuits {path} {
+    set names {}
+    foreach {match name} [regexp -all -inline -nocase -line {^\s*\.subckt\s+(\S+)} [decks::read_text $path]] {
+        lappend names [string tolower $name]
+    }
+    return $names
+}
+
+# a project deck made whole: kit header, cell netlists, absolute includes. A project include
+# whose subcircuits signoff already supplies (a drawn cell, extracted) is left out.
 proc decks::assemble {title body} {
     variable root
+    set supplied [decks::subcircuits $::env(SIGNOFF_NETLIST)]
     set text "$title\n.include $::env(SIGNOFF_HEADER)\n.include $::env(SIGNOFF_NETLIST)\n"
     foreach line [split $body \n] {
         if {[regexp -nocase {^\s*\.include\s+(\S+)} $line -> path] && [file pathtype $path] eq "relative"} {
-            set line ".include [file join $root $path]"
+            set path [file join $root $path]
+            set defined [decks::subcircuits $path]
+            set missing 0
+            foreach name $defined {
+                if {$name ni $supplied} {
+                    incr missing
+                }
+            }
+            if {[llength $defined] > 0 && $missing == 0} {
+                append text "* $path is supplied by signoff\n"
+                continue
+            }
+            set line ".include $path"
         }
         append text $line \n
     }
@@ -69,13 +92,29 @@ proc decks::finish {channel deck} {
     }
 }
 
-# the residue bench deck at this corner and seed, for the stage gain
+# the stage gain from the first conversion of the residue bench deck at this corner and seed
 proc decks::run_residue {work} {
     variable root
     set folder [file join $work residue]
     file mkdir $folder
     set source [decks::read_text [file join $root benches residue.sp]]
-    set body [join [lrange [split $source \n] 1 end] \n]
+    set start [string first "\n.control" $source]
+    if {$start < 0} {
+        error "benches/residue.sp has no .control section"
+    }
+    set netlist [join [lrange [split [string range $source 0 $start] \n] 1 end] \n]
+    set body "$netlist
+.control
+save v(outp) v(outn) v(vinp) v(vinn)
+tran 2n 0.91u
+let points = length(time)
+let ksample = floor(points - mean(time ge 28.5*31.25n)*points + 0.5)
+let kin = floor(points - mean(time ge 250n)*points + 0.5)
+let gain = (v(outp)\[ksample\] - v(outn)\[ksample\])/(v(vinp)\[kin\] - v(vinn)\[kin\])
+echo \"gain = \$&gain\"
+.endc
+.end
+"
     set deck [file join $folder residue.sp]
     decks::write $deck [decks::assemble "residue gain run" $body]
     decks::finish [decks::start $deck] $deck

@@ -58,6 +58,15 @@ xd_rst2 rst2 g_rst2 g_rst2_b vdda vssa swdrv m=1
 xd_rst1a rst1a g_rst1a g_rst1a_b vdda vssa swdrv m=1
 xd_rst1b rst1b g_rst1b g_rst1b_b vdda vssa swdrv m=1
 
+* wire load estimates of the routes between blocks: summing nodes to cdac1, outputs and
+* top plates to cdac2
+cwsp t1p vssa 5f
+cwsn t1n vssa 5f
+cwop outp vssa 10f
+cwon outn vssa 10f
+cwtp t2p vssa 10f
+cwtn t2n vssa 10f
+
 xres t1p t1n outp outn t2p t2n vcm vdda vssa g_az g_az_b g_en g_en_b g_amp g_amp_b
 + g_cs2 g_cs2_b g_cs1a g_cs1a_b g_cs1b g_cs1b_b g_fb1a g_fb1a_b g_fb1b g_fb1b_b
 + g_rst2 g_rst2_b g_rst1a g_rst1a_b g_rst1b g_rst1b_b residue

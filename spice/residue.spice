@@ -2,13 +2,13 @@
 + cs2 cs2_b cs1a cs1a_b cs1b cs1b_b fb1a fb1a_b fb1b fb1b_b rst2 rst2_b rst1a rst1a_b rst1b rst1b_b
 
 * ring amplifiers
-xampp inp outp az az_b en en_b vdda vssa ringamp
-xampn inn outn az az_b en en_b vdda vssa ringamp
+xampp inp outp az az_b en en_b amp amp_b vdda vssa ringamp
+xampn inn outn az az_b en en_b amp amp_b vdda vssa ringamp
 
-* outputs held at vcm while the amplifiers are off, so no state is carried from one
-* conversion to the next on a floating output
-xswop outp vcm en_b en vdda vssa tgate
-xswon outn vcm en_b en vdda vssa tgate
+* outputs held at vcm until the loop closes, so C_F lands on vcm and not on a rail, and no
+* state is carried from one conversion to the next on a floating output
+xswop outp vcm amp_b amp vdda vssa tgate
+xswon outn vcm amp_b amp vdda vssa tgate
 
 * common-mode feedback
 xcmfb outp outn inp inn vcm amp amp_b vdda vssa cmfb
@@ -35,7 +35,8 @@ xswfn feedn outn amp amp_b vdda vssa tgate m=2
 xswfpr feedp vcm amp_b amp vdda vssa tgate
 xswfnr feedn vcm amp_b amp vdda vssa tgate
 
-* C_RES2, a floating pair of 20 units a side
+* C_RES2, a floating pair of 19 units a side: the drawn plates carry about 22 fF of wiring
+* beside the units, so a twentieth unit put a 2 % high
 * the far plates are joined and see vcm only in reset, so no common mode is stored
 xcr2p1 res2p res2far sky130_fd_pr__cap_mim_m3_1 W=3 L=3 m=1
 xcr2p2 res2p res2far sky130_fd_pr__cap_mim_m3_1 W=3 L=3 m=1
@@ -56,7 +57,6 @@ xcr2p16 res2p res2far sky130_fd_pr__cap_mim_m3_1 W=3 L=3 m=1
 xcr2p17 res2p res2far sky130_fd_pr__cap_mim_m3_1 W=3 L=3 m=1
 xcr2p18 res2p res2far sky130_fd_pr__cap_mim_m3_1 W=3 L=3 m=1
 xcr2p19 res2p res2far sky130_fd_pr__cap_mim_m3_1 W=3 L=3 m=1
-xcr2p20 res2p res2far sky130_fd_pr__cap_mim_m3_1 W=3 L=3 m=1
 xcr2n1 res2n res2far sky130_fd_pr__cap_mim_m3_1 W=3 L=3 m=1
 xcr2n2 res2n res2far sky130_fd_pr__cap_mim_m3_1 W=3 L=3 m=1
 xcr2n3 res2n res2far sky130_fd_pr__cap_mim_m3_1 W=3 L=3 m=1
@@ -76,11 +76,12 @@ xcr2n16 res2n res2far sky130_fd_pr__cap_mim_m3_1 W=3 L=3 m=1
 xcr2n17 res2n res2far sky130_fd_pr__cap_mim_m3_1 W=3 L=3 m=1
 xcr2n18 res2n res2far sky130_fd_pr__cap_mim_m3_1 W=3 L=3 m=1
 xcr2n19 res2n res2far sky130_fd_pr__cap_mim_m3_1 W=3 L=3 m=1
-xcr2n20 res2n res2far sky130_fd_pr__cap_mim_m3_1 W=3 L=3 m=1
-* sharing switches are nmos only, because a cmos pair left 2 to 3 % of signal-dependent
-* charge on the floating pair and moved a by as much
-xsw2sp res2p cs2 top2p vssa sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
-xsw2sn res2n cs2 top2n vssa sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
+* sharing switches are single native nmos. A cmos pair left 2 to 3 % of signal-dependent charge
+* on the floating pair, and an lvt nmos has only about 0.1 V of overdrive on a plate near 0.95 V
+* at ss, 1.71 V, -20 C, so its on-resistance (7 to 90 kohm) and with it the shared charge
+* followed its threshold mismatch. The native device stays near 2.7 kohm over the plate range.
+xsw2sp res2p cs2 top2p vssa sky130_fd_pr__nfet_03v3_nvt L=0.5 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
+xsw2sn res2n cs2 top2n vssa sky130_fd_pr__nfet_03v3_nvt L=0.5 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
 xsw2ap res2p inp amp amp_b vdda vssa tgate
 xsw2an res2n inn amp amp_b vdda vssa tgate
 xsw2rp res2p vcm rst2 rst2_b vdda vssa tgate
@@ -112,8 +113,8 @@ xcr1an9 res1an res1afar sky130_fd_pr__cap_mim_m3_1 W=3 L=3 m=1
 xcr1an10 res1an res1afar sky130_fd_pr__cap_mim_m3_1 W=3 L=3 m=1
 xcr1an11 res1an res1afar sky130_fd_pr__cap_mim_m3_1 W=3 L=3 m=1
 xcr1an12 res1an res1afar sky130_fd_pr__cap_mim_m3_1 W=3 L=3 m=1
-xsw1asp res1ap cs1a top2p vssa sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
-xsw1asn res1an cs1a top2n vssa sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
+xsw1asp res1ap cs1a top2p vssa sky130_fd_pr__nfet_03v3_nvt L=0.5 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
+xsw1asn res1an cs1a top2n vssa sky130_fd_pr__nfet_03v3_nvt L=0.5 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
 xsw1afp res1ap inn fb1a fb1a_b vdda vssa tgate
 xsw1afn res1an inp fb1a fb1a_b vdda vssa tgate
 xsw1arp res1ap vcm rst1a rst1a_b vdda vssa tgate
@@ -145,24 +146,11 @@ xcr1bn9 res1bn res1bfar sky130_fd_pr__cap_mim_m3_1 W=3 L=3 m=1
 xcr1bn10 res1bn res1bfar sky130_fd_pr__cap_mim_m3_1 W=3 L=3 m=1
 xcr1bn11 res1bn res1bfar sky130_fd_pr__cap_mim_m3_1 W=3 L=3 m=1
 xcr1bn12 res1bn res1bfar sky130_fd_pr__cap_mim_m3_1 W=3 L=3 m=1
-xsw1bsp res1bp cs1b top2p vssa sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
-xsw1bsn res1bn cs1b top2n vssa sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
+xsw1bsp res1bp cs1b top2p vssa sky130_fd_pr__nfet_03v3_nvt L=0.5 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
+xsw1bsn res1bn cs1b top2n vssa sky130_fd_pr__nfet_03v3_nvt L=0.5 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
 xsw1bfp res1bp inn fb1b fb1b_b vdda vssa tgate
 xsw1bfn res1bn inp fb1b fb1b_b vdda vssa tgate
 xsw1brp res1bp vcm rst1b rst1b_b vdda vssa tgate
 xsw1brn res1bn vcm rst1b rst1b_b vdda vssa tgate
 xsw1brf res1bfar vcm rst1b rst1b_b vdda vssa tgate
-
-* wire load estimates: summing-node routes across the capacitor array, routes to cdac2,
-* and the far plates of the floating pairs
-cwsp inp vssa 10f
-cwsn inn vssa 10f
-cwop outp vssa 10f
-cwon outn vssa 10f
-cwtp top2p vssa 10f
-cwtn top2n vssa 10f
-cwr2 res2far vssa 5f
-cwr1a res1afar vssa 4f
-cwr1b res1bfar vssa 4f
-
 .ends residue

@@ -648,3 +648,22 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1840 2000 0 0 {name=C5_3 model=cap_mim_m3_1 W=
 C {lab_pin.sym} 1840 1970 0 1 {name=l421 lab=top}
 C {lab_pin.sym} 1840 2030 0 1 {name=l422 lab=bottom5}
 T {wire and met3 plate load estimates, about 0.4 fF a unit plus 3 fF of route on each bottom plate} 1400 -400 0 0 0.3 0.3 {}
+T {plate fringe estimates, 1.45 fF a unit from the top plate to each bottom plate as extracted in the drawn residue array} 1500 -460 0 0 0.3 0.3 {}
+C {capa.sym} 1500 0 0 0 {name=CPF0 value=75.4f}
+C {lab_pin.sym} 1500 -30 0 1 {name=l423 lab=top}
+C {lab_pin.sym} 1500 30 0 1 {name=l424 lab=bottom0}
+C {capa.sym} 1500 600 0 0 {name=CPF1 value=46.4f}
+C {lab_pin.sym} 1500 570 0 1 {name=l425 lab=top}
+C {lab_pin.sym} 1500 630 0 1 {name=l426 lab=bottom1}
+C {capa.sym} 1500 1000 0 0 {name=CPF2 value=29f}
+C {lab_pin.sym} 1500 970 0 1 {name=l427 lab=top}
+C {lab_pin.sym} 1500 1030 0 1 {name=l428 lab=bottom2}
+C {capa.sym} 1500 1400 0 0 {name=CPF3 value=17.4f}
+C {lab_pin.sym} 1500 1370 0 1 {name=l429 lab=top}
+C {lab_pin.sym} 1500 1430 0 1 {name=l430 lab=bottom3}
+C {capa.sym} 1500 1700 0 0 {name=CPF4 value=11.6f}
+C {lab_pin.sym} 1500 1670 0 1 {name=l431 lab=top}
+C {lab_pin.sym} 1500 1730 0 1 {name=l432 lab=bottom4}
+C {capa.sym} 1500 2000 0 0 {name=CPF5 value=5.8f}
+C {lab_pin.sym} 1500 1970 0 1 {name=l433 lab=top}
+C {lab_pin.sym} 1500 2030 0 1 {name=l434 lab=bottom5}

@@ -519,3 +519,33 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2640 1900 0 0 {name=CF_13 model=cap_mim_m3_1 W
 C {lab_pin.sym} 2640 1870 0 1 {name=l337 lab=top}
 C {lab_pin.sym} 2640 1930 0 1 {name=l338 lab=fixed}
 T {wire and met3 plate load estimates, about 0.4 fF a unit plus 3 fF of route on each bottom plate} 1400 -400 0 0 0.3 0.3 {}
+T {plate fringe estimates, 1.45 fF a unit from the top plate to each bottom plate as extracted in the drawn residue array} 1500 -460 0 0 0.3 0.3 {}
+C {capa.sym} 1500 0 0 0 {name=CPF0 value=46.4f}
+C {lab_pin.sym} 1500 -30 0 1 {name=l339 lab=top}
+C {lab_pin.sym} 1500 30 0 1 {name=l340 lab=bottom0}
+C {capa.sym} 1500 400 0 0 {name=CPF1 value=23.2f}
+C {lab_pin.sym} 1500 370 0 1 {name=l341 lab=top}
+C {lab_pin.sym} 1500 430 0 1 {name=l342 lab=bottom1}
+C {capa.sym} 1500 700 0 0 {name=CPF2 value=11.6f}
+C {lab_pin.sym} 1500 670 0 1 {name=l343 lab=top}
+C {lab_pin.sym} 1500 730 0 1 {name=l344 lab=bottom2}
+C {capa.sym} 1500 1000 0 0 {name=CPF3 value=5.8f}
+C {lab_pin.sym} 1500 970 0 1 {name=l345 lab=top}
+C {lab_pin.sym} 1500 1030 0 1 {name=l346 lab=bottom3}
+C {capa.sym} 1500 1300 0 0 {name=CPF4 value=2.9f}
+C {lab_pin.sym} 1500 1270 0 1 {name=l347 lab=top}
+C {lab_pin.sym} 1500 1330 0 1 {name=l348 lab=bottom4}
+C {capa.sym} 1500 1600 0 0 {name=CPF5 value=1.45f}
+C {lab_pin.sym} 1500 1570 0 1 {name=l349 lab=top}
+C {lab_pin.sym} 1500 1630 0 1 {name=l350 lab=bottom5}
+C {capa.sym} 1500 1900 0 0 {name=CPFF value=20.3f}
+C {lab_pin.sym} 1500 1870 0 1 {name=l351 lab=top}
+C {lab_pin.sym} 1500 1930 0 1 {name=l352 lab=fixed}
+T {one unit from the top plate to ground} 1400 2120 0 0 0.3 0.3 {}
+T {the top-plate parasitic came out at 0.85 % of C2 where a was centred for 2 %, and the drawn C_RES2 plates carry more than their units, so this unit and 19 units of C_RES2 set a near 1.949} 1400 2150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 2250 0 0 {name=CG model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1600 2220 0 1 {name=l353 lab=top}
+C {lab_pin.sym} 1600 2280 0 1 {name=l354 lab=vss}
+C {capa.sym} 1500 2250 0 0 {name=CPFG value=1.45f}
+C {lab_pin.sym} 1500 2220 0 1 {name=l355 lab=top}
+C {lab_pin.sym} 1500 2280 0 1 {name=l356 lab=vss}

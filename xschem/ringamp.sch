@@ -10,8 +10,10 @@ C {ipin.sym} -300 -20 0 0 {name=p3 lab=az}
 C {ipin.sym} -300 10 0 0 {name=p4 lab=az_b}
 C {ipin.sym} -300 40 0 0 {name=p5 lab=en}
 C {ipin.sym} -300 70 0 0 {name=p6 lab=en_b}
-C {iopin.sym} -300 100 0 0 {name=p7 lab=vdd}
-C {iopin.sym} -300 130 0 0 {name=p8 lab=vss}
+C {ipin.sym} -300 100 0 0 {name=p9 lab=amp}
+C {ipin.sym} -300 130 0 0 {name=p10 lab=amp_b}
+C {iopin.sym} -300 160 0 0 {name=p7 lab=vdd}
+C {iopin.sym} -300 190 0 0 {name=p8 lab=vss}
 T {offset storage, top plates on the summing node} 0 -800 0 0 0.3 0.3 {}
 T {24 units, for 5e-9 V2 of frozen 2kT/C noise in band at 85 C and cap_low, about 100 times the first gate} 0 -770 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -700 0 0 {name=CAZ1 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
@@ -192,9 +194,9 @@ C {lab_pin.sym} 840 310 0 1 {name=l120 lab=foot2}
 C {lab_pin.sym} 840 370 0 1 {name=l121 lab=vss}
 C {lab_pin.sym} 840 340 0 1 {name=l122 lab=vss}
 T {output stage} 1300 -170 0 0 0.3 0.3 {}
-T {only with en, so the output floats otherwise} 1300 -145 0 0 0.2 0.2 {}
+T {only with amp: the first two stages wake a tick early, but the output waits for the loop to close} 1300 -145 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 -80 0 0 {name=MH3 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1280 -80 0 0 {name=l123 lab=en_b}
+C {lab_pin.sym} 1280 -80 0 0 {name=l123 lab=amp_b}
 C {lab_pin.sym} 1320 -50 0 1 {name=l124 lab=head3}
 C {lab_pin.sym} 1320 -110 0 1 {name=l125 lab=vdd}
 C {lab_pin.sym} 1320 -80 0 1 {name=l126 lab=vdd}
@@ -210,20 +212,7 @@ C {lab_pin.sym} 1320 160 0 1 {name=l133 lab=foot3}
 C {lab_pin.sym} 1320 130 0 1 {name=l134 lab=vss}
 T {longer channels for output resistance, since the loop gain at ff was 30 with 0.15 um} 1360 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 240 0 0 {name=MF3 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1280 240 0 0 {name=l135 lab=en}
+C {lab_pin.sym} 1280 240 0 0 {name=l135 lab=amp}
 C {lab_pin.sym} 1320 210 0 1 {name=l136 lab=foot3}
 C {lab_pin.sym} 1320 270 0 1 {name=l137 lab=vss}
 C {lab_pin.sym} 1320 240 0 1 {name=l138 lab=vss}
-T {wire load estimates} 1700 -170 0 0 0.3 0.3 {}
-C {capa.sym} 1700 0 0 0 {name=CW1 value=2f}
-C {lab_pin.sym} 1700 -30 0 1 {name=l139 lab=first}
-C {lab_pin.sym} 1700 30 0 1 {name=l140 lab=vss}
-C {capa.sym} 1780 0 0 0 {name=CW2 value=1f}
-C {lab_pin.sym} 1780 -30 0 1 {name=l141 lab=drive_p}
-C {lab_pin.sym} 1780 30 0 1 {name=l142 lab=vss}
-C {capa.sym} 1860 0 0 0 {name=CW3 value=1f}
-C {lab_pin.sym} 1860 -30 0 1 {name=l143 lab=drive_n}
-C {lab_pin.sym} 1860 30 0 1 {name=l144 lab=vss}
-C {capa.sym} 1940 0 0 0 {name=CW4 value=5f}
-C {lab_pin.sym} 1940 -30 0 1 {name=l145 lab=out}
-C {lab_pin.sym} 1940 30 0 1 {name=l146 lab=vss}

@@ -172,7 +172,7 @@ module recombination_tb;
 
   function automatic logic [0:LINES-1] reset_lines();
     logic [0:LINES-1] v = '0;
-    v[0] = 1'b1; v[1] = 1'b1; v[42] = 1'b1;
+    v[0] = 1'b1; v[1] = 1'b1; v[22] = 1'b1; v[42] = 1'b1;
     for (int k = 0; k < 6; k++) v[36 + k] = 1'b1;
     v[50] = 1'b1; v[51] = 1'b1; v[52] = 1'b1;
     return v;
@@ -189,25 +189,25 @@ module recombination_tb;
     v[1] = h < 15;
     v[2] = t >= 9 && t <= 19 && t % 2 == 1;
     for (int k = 0; k < 6; k++) begin
-      v[3 + k]  = t >= 10 + 2 * k && bits1[k];
-      v[9 + k]  = t >= 10 + 2 * k && !bits1[k];
-      v[15 + k] = h >= 17 && t < 10 + 2 * k;
-      if (t < 20) begin
+      v[3 + k]  = t >= 10 + 2 * k && h < 63 && bits1[k];
+      v[9 + k]  = t >= 10 + 2 * k && h < 63 && !bits1[k];
+      v[15 + k] = h >= 17 && h < 19 + 4 * k;
+      if (t < 19) begin
         logic decided = k == 0 ? p >= 1 : t >= 2 * k - 1;
         v[24 + k] = decided && stage2_bit(p - 1, k);
         v[30 + k] = decided && !stage2_bit(p - 1, k);
-        v[36 + k] = k == 0 ? p == 0 : t < 2 * k - 1;
-      end else if (t == 20) begin
-        v[36 + k] = 1'b1;
+        v[36 + k] = k == 0 ? p == 0 : h < 4 * k - 3;
+      end else if (t <= 20) begin
+        v[36 + k] = h < 41 && (h >= 39 || (k == 0 && p == 0));
       end else if (t == 31 && k == 0) begin
         v[24] = stage2_bit(p, 0);
         v[30] = !stage2_bit(p, 0);
       end else begin
-        v[36 + k] = h >= 59;
+        v[36 + k] = h >= 59 && !(k == 0 && h >= 61);
       end
     end
     v[21] = t >= 21 && t <= 28;
-    v[22] = h >= 42 && h < 55;
+    v[22] = (h >= 42 && h < 55) || (p == 0 && h < 3);
     v[23] = t == 30 || (t <= 8 && t % 2 == 0);
     v[42] = t <= 6;
     v[43] = t >= 20 && t <= 28;
@@ -217,9 +217,9 @@ module recombination_tb;
     v[47] = t == 12 && share && even;
     v[48] = t >= 8 && t <= 28 && even;
     v[49] = t >= 8 && t <= 28 && !even;
-    v[50] = t >= 29 || (t == 10 && !share);
-    v[51] = (t >= 29 && even) || (t == 12 && !share && !even);
-    v[52] = (t >= 29 && !even) || (t == 12 && !share && even);
+    v[50] = h >= 59 || (t == 10 && !share);
+    v[51] = (h >= 59 && even) || (t == 12 && !share && !even);
+    v[52] = (h >= 59 && !even) || (t == 12 && !share && even);
     v[53] = t == 10 && p >= 3;
     return v;
   endfunction

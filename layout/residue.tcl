@@ -46,11 +46,13 @@ namespace eval residue {
     }
 
     # metal3 buses inside the switches and metal2 tracks outside, as offsets from the switch origin
-    # C_RES2 runs next to the dummy ring, and vssa shields lie between it and set a and between
-    # the two sets. Its bus keeps 1.2 um from both neighbours, so the shields cost res2p less
-    # ground than the coupling they remove.
-    variable buses {R -9.3 A -6.8 B -4.8 feed -3.8 top2 -2.8 cross -1.8 own -0.8}
-    variable shields {-7.8 R A -5.8 A B}
+    # C_RES2 runs next to the dummy ring, and vssa shields lie between it and set a, between
+    # the two sets, and between set b and C_F. Its bus keeps 1.2 um from the ring and 1.4 um from
+    # its shield, so the shields cost res2p less ground than the coupling they remove. Set b stands
+    # 0.55 um from its shields and set a 0.4 um, because set b also sees the guard above C_F, and
+    # with these gaps both sets carry the same wiring capacitance.
+    variable buses {R -9.3 A -6.9 B -5.35 feed -3.8 top2 -2.8 cross -2.05 own -0.8}
+    variable shields {-7.6 R A -6.2 A B -4.5 B feed}
     variable column_tracks {vssa vdda vcm out amp amp_b fb1a fb1a_b fb1b fb1b_b rst1b rst1b_b cs2 rst2 rst2_b rst1a rst1a_b cs1a cs1b}
     variable controls {amp amp_b fb1a fb1a_b fb1b fb1b_b rst1b rst1b_b cs2 rst2 rst2_b rst1a rst1a_b cs1a cs1b}
     variable tracks
@@ -162,11 +164,14 @@ proc residue::main_array {} {
                 rect metal4 $inner [expr {$y - 0.3}] $outer [expr {$y + 0.3}]
             }
 
-            # C_F leaves its top over the patches and its bottom between rows. The others leave their
-            # top between rows, where the dummy column has no metal3 under the track.
+            # C_F leaves its top over the patches and its bottom between rows, from a riser clear of the
+            # top plates above. The others leave their top between rows, where the dummy column has no
+            # metal3 under the track.
             if {$group eq "F"} {
                 rect metal4 [expr {$outer + $side * 1.305}] [expr {$y - 0.3}] [expr {$outer + $side * 1.805}] [expr {$y + 2.2}]
-                rect metal4 [expr {$outer + $side * 1.14}] [expr {$y + 2.66}] [expr {$outer + $side * 1.64}] [expr {$y + 4.2}]
+                rect metal4 [expr {$outer + $side * 1.64}] [expr {$y + 2.66}] [expr {$outer + $side * 2.52}] [expr {$y + 3.14}]
+                rect metal4 [expr {$outer + $side * 2.22}] [expr {$y + 2.66}] [expr {$outer + $side * 2.52}] [expr {$y + 4.2}]
+                feed_guard $side $y $inner $outer
             } else {
                 rect metal4 $outer [expr {$y - 0.3}] [expr {$outer + $side * 2.25}] [expr {$y + 0.3}]
                 rect metal4 [expr {$outer + $side * 1.95}] [expr {$y - 0.3}] [expr {$outer + $side * 2.25}] [expr {$y + 4.1}]
@@ -178,6 +183,17 @@ proc residue::main_array {} {
         }
     }
     dummy_ring -1 [expr {$last + 1}]
+}
+
+# The row above a C_F row (set b) has its top plates on its south side, facing the bottom-plate
+# contacts of C_F, so a vssa line runs in metal4 through the gap between them. It turns up between
+# the top plates and the bottom-plate riser, and then covers the exit out to the top plate of the
+# next dummy unit. Metal3 can't take it to the ring, since the gap lies within 1.34 um of the capm.
+proc residue::feed_guard {side y inner outer} {
+    set column [dummy_x $side]
+    rect metal4 [expr {$inner - $side * 1.64}] [expr {$y + 3.44}] [expr {$outer + $side * 1.92}] [expr {$y + 3.84}]
+    rect metal4 [expr {$outer + $side * 1.62}] [expr {$y + 3.44}] [expr {$outer + $side * 1.92}] [expr {$y + 5.5}]
+    rect metal4 [expr {$outer + $side * 1.62}] [expr {$y + 4.5}] $column [expr {$y + 5.5}]
 }
 
 # top plate tied down to the far plate strip, and the units on either side joined under it
@@ -437,7 +453,7 @@ proc residue::columns {} {
             reach [list bus [bus_x $side $top] -] $top_exit
             if {$group eq "F"} {
                 set end [expr {$plate eq "bottom" ? 0 : [dict get $buses feed] + 0.25}]
-                rect metal4 [expr {$riser - $side * 0.5}] [expr {$bottom_exit - 0.2}] [switch_x $side $end] [expr {$bottom_exit + 0.2}]
+                rect metal4 [expr {[unit_x $side 3] + $side * 2.22}] [expr {$bottom_exit - 0.2}] [switch_x $side $end] [expr {$bottom_exit + 0.2}]
                 via 3 [bus_x $side feed] $bottom_exit
                 reach [list bus [bus_x $side feed] -] $bottom_exit
             }
@@ -797,14 +813,14 @@ proc residue::draw {} {
     ports
 }
 
-# shields where both neighbours run, joined to the dummy ring past the end of every bus between
+# shields where both neighbours run, joined past the end of every bus between, to the dummy ring
+# or else to the nearest shield already joined
 proc residue::shields {} {
     variable shields
-    variable buses
     variable column_tracks
     use_column [column_x -1] [column_x 1] $column_tracks
     foreach side {-1 1} {
-        set ring [expr {[dummy_x $side] + $side * 2.0}]
+        set joined [dict create]
         foreach {u inner outer} $shields {
             lassign [bus_span $side $inner] low1 high1
             lassign [bus_span $side $outer] low2 high2
@@ -814,27 +830,47 @@ proc residue::shields {} {
 
             set join {}
             foreach y [list [ring_solid [expr {$low + 0.15}] -1] [ring_solid [expr {$high - 0.15}] 1]] {
-                set clear 1
-                foreach {bus offset} $buses {
-                    lassign [bus_span $side $bus] bus_low bus_high
-                    if {$offset < $u && $bus_low < $y + 0.5 && $bus_high > $y - 0.5} {
-                        set clear 0
-                    }
-                }
-                if {$clear} {
-                    set join $y
+                if {[clear_of_buses $side -1e9 $u $y]} {
+                    set join [list $y [expr {[dummy_x $side] + $side * 2.0}]]
                     break
                 }
             }
-            if {$join eq ""} {
-                error "shield at $u has no clear way to the dummy ring"
+            foreach v [lreverse [dict keys $joined]] {
+                if {$join ne ""} {
+                    break
+                }
+                lassign [dict get $joined $v] shield_low shield_high
+                foreach y [list [expr {$low + 0.15}] [expr {$high - 0.15}]] {
+                    if {$y - 0.15 > $shield_low - 0.001 && $y + 0.15 < $shield_high + 0.001
+                            && [clear_of_buses $side $v $u $y]} {
+                        set join [list $y [switch_x $side $v]]
+                        break
+                    }
+                }
             }
-            set low [expr {min($low, $join - 0.15)}]
-            set high [expr {max($high, $join + 0.15)}]
+            if {$join eq ""} {
+                error "shield at $u has no clear way to vssa"
+            }
+            lassign $join y end
+            set low [expr {min($low, $y - 0.15)}]
+            set high [expr {max($high, $y + 0.15)}]
             rect metal3 [expr {$x - 0.15}] $low [expr {$x + 0.15}] $high
-            rect metal3 $ring [expr {$join - 0.15}] [expr {$x + $side * 0.15}] [expr {$join + 0.15}]
+            rect metal3 $end [expr {$y - 0.15}] [expr {$x + $side * 0.15}] [expr {$y + 0.15}]
+            dict set joined $u [list $low $high]
         }
     }
+}
+
+# no bus with an offset between from and to runs within 0.5 um of y
+proc residue::clear_of_buses {side from to y} {
+    variable buses
+    foreach {bus offset} $buses {
+        lassign [bus_span $side $bus] low high
+        if {$offset > $from && $offset < $to && $low < $y + 0.5 && $high > $y - 0.5} {
+            return 0
+        }
+    }
+    return 1
 }
 
 # moves a jumper along the ring, in the direction given, until a dummy unit's plate lies beside it

@@ -50,10 +50,17 @@ namespace eval ringamp {
     variable well_east 19.6
     variable rail_east 43.2
 
-    # resistors run east to west with the drive ends at the west, next to both stages they join
-    variable resistor_x 31.78
-    variable resistors {R1 16.4 drive_p 22.2 R2 15.2 drive_n 21.0}
-    variable middle_x 41.3
+    # Each resistor is two series segments folded at the east, so all four ends lie at the west,
+    # next to both stages they join. The drive ends take the middle rows, just above the clamp.
+    # head_x is the centre of the west contact heads.
+    variable resistor_length 11.05
+    variable resistor_x 28.925
+    variable head_x 22.4
+    variable segments {R1B 16.8 middle 0 R1A 15.6 drive_p -0.6 R2A 14.4 drive_n 0.6 R2B 13.2 middle 0}
+    variable folds {{16.8 15.6} {14.4 13.2}}
+
+    # dead-zone clamp below the string, drain and source pads on the drive risers
+    variable clamp_top 11.2
 
     # capacitor grid: column -1 holds CST, columns 0 to 5 and rows 0 to 7 hold C_AZ in its dummy ring
     variable unit_x0 2.93
@@ -209,25 +216,54 @@ proc ringamp::transistors {} {
 }
 
 proc ringamp::resistors {} {
+    variable resistor_length
     variable resistor_x
-    variable resistors
-    variable middle_x
+    variable head_x
+    variable segments
+    variable folds
     variable pads
 
     set def [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 \
-        w 0.35 l 18.4 guard 0]
-    foreach {name y net x} $resistors {
+        w 0.35 l $resistor_length guard 0]
+    foreach {name y net offset} $segments {
         place $def $name $resistor_x $y 90
+        set x [format %.3f [expr {$head_x + $offset}]]
         via 1 $x $y
         dict lappend pads [list $net $x] $y
     }
 
-    # east ends joined, middle leaves from the lower one
-    set east [expr {$resistor_x + 11.1}]
-    rect metal1 [expr {$east - 0.15}] [expr {[lindex $resistors 5] - 0.125}] \
-        [expr {$east + 0.15}] [expr {[lindex $resistors 1] + 0.125}]
-    via 1 $middle_x [lindex $resistors 5]
-    dict lappend pads [list middle $middle_x] [lindex $resistors 5]
+    # east ends joined in pairs
+    set east [expr {$resistor_x + $resistor_length / 2.0 + 1.9}]
+    foreach fold $folds {
+        rect metal1 [expr {$east - 0.15}] [expr {[tcl::mathfunc::min {*}$fold] - 0.125}] \
+            [expr {$east + 0.15}] [expr {[tcl::mathfunc::max {*}$fold] + 0.125}]
+    }
+}
+
+# lvt diode from drive_p to drive_n, gate strapped to the drain in metal1
+proc ringamp::clamp {} {
+    variable head_x
+    variable clamp_top
+    variable pads
+
+    set w 2
+    set l 0.15
+    set def [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8_lvt \
+        w $w l $l nf 1 guard 0 topc 1 botc 0]
+    place $def MDZ $head_x [expr {$clamp_top - $w / 2.0 + 0.155}]
+
+    set via_y [expr {$clamp_top - 0.21}]
+    foreach side {-1 1} net {drive_p drive_n} {
+        set inner [expr {$head_x + $side * ($l / 2.0 + 0.03)}]
+        set via_x [format %.3f [expr {$head_x + $side * 0.6}]]
+        rect metal1 $inner [expr {$via_y - 0.16}] [expr {$via_x + $side * 0.16}] [expr {$via_y + 0.16}]
+        via 1 $via_x $via_y
+        dict lappend pads [list $net $via_x] $via_y
+    }
+    set gate_low [expr {$clamp_top + 0.16}]
+    set gate_high [expr {$clamp_top + 0.48}]
+    rect metal1 [expr {$head_x - 0.76}] $gate_low [expr {$head_x + 0.16}] $gate_high
+    rect metal1 [expr {$head_x - 0.76}] [expr {$via_y - 0.16}] [expr {$head_x - 0.105}] $gate_high
 }
 
 # every pad drops on metal2 to its level; a net with pads in both rows crosses the channel
@@ -469,6 +505,7 @@ proc ringamp::draw {} {
 
     transistors
     resistors
+    clamp
     channel
     capacitors
     risers

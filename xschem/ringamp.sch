@@ -169,15 +169,22 @@ C {lab_pin.sym} 680 30 0 0 {name=l101 lab=gate2}
 C {lab_pin.sym} 720 60 0 1 {name=l102 lab=drive_p}
 C {lab_pin.sym} 720 0 0 1 {name=l103 lab=head2}
 C {lab_pin.sym} 720 30 0 1 {name=l104 lab=vdd}
-C {sky130_fd_pr/res_high_po_0p35.sym} 820 80 0 0 {name=R1 L=18.4 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 820 80 0 0 {name=R1 L=22.1 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 820 50 0 1 {name=l105 lab=drive_p}
 C {lab_pin.sym} 820 110 0 1 {name=l106 lab=middle}
 C {lab_pin.sym} 800 80 0 0 {name=l107 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 820 180 0 0 {name=R2 L=18.4 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 820 180 0 0 {name=R2 L=22.1 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 820 150 0 1 {name=l108 lab=middle}
 C {lab_pin.sym} 820 210 0 1 {name=l109 lab=drive_n}
 C {lab_pin.sym} 800 180 0 0 {name=l110 lab=vss}
-T {2 x 20 kohm, for about 0.3 V of dead zone at tt, 0.05 V at ss and 0.65 V at ff} 860 130 0 0 0.2 0.2 {}
+T {2 x 24 kohm, sized at ss with low poly, 1.89 V, -20 C, where 2 x 20 kohm left 0.12 V of dead zone and the common mode rang at 4 mV} 860 130 0 0 0.2 0.2 {}
+T {dead-zone clamp} 980 -170 0 0 0.3 0.3 {}
+T {the lvt diode holds the dead zone near 0.55 V where the second stage runs hot (ff, 85 C, high poly), because 0.84 V there left the loop without gain and 15 mV of error} 980 -145 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 -80 0 0 {name=MDZ W=2 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 980 -80 0 0 {name=l147 lab=drive_p}
+C {lab_pin.sym} 1020 -110 0 1 {name=l148 lab=drive_p}
+C {lab_pin.sym} 1020 -50 0 1 {name=l149 lab=drive_n}
+C {lab_pin.sym} 1020 -80 0 1 {name=l150 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 700 230 0 0 {name=MN2 W=0.42 L=0.18 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 680 230 0 0 {name=l111 lab=gate2}
 C {lab_pin.sym} 720 200 0 1 {name=l112 lab=drive_n}

@@ -36,7 +36,7 @@ xswfpr feedp vcm amp_b amp vdda vssa tgate
 xswfnr feedn vcm amp_b amp vdda vssa tgate
 
 * C_RES2, a floating pair of 19 units a side: the drawn plates carry about 22 fF of wiring
-* beside the units, so a twentieth unit put a 2 % high
+* beside the units, and with 20 units the extracted stage read a = 2.043 at tt against 1.970 with 19
 * the far plates are joined and see vcm only in reset, so no common mode is stored
 xcr2p1 res2p res2far sky130_fd_pr__cap_mim_m3_1 W=3 L=3 m=1
 xcr2p2 res2p res2far sky130_fd_pr__cap_mim_m3_1 W=3 L=3 m=1

@@ -541,11 +541,3 @@ C {lab_pin.sym} 1500 1630 0 1 {name=l350 lab=bottom5}
 C {capa.sym} 1500 1900 0 0 {name=CPFF value=20.3f}
 C {lab_pin.sym} 1500 1870 0 1 {name=l351 lab=top}
 C {lab_pin.sym} 1500 1930 0 1 {name=l352 lab=fixed}
-T {one unit from the top plate to ground} 1400 2120 0 0 0.3 0.3 {}
-T {the top-plate parasitic came out at 0.85 % of C2 where a was centred for 2 %, and the drawn C_RES2 plates carry more than their units, so this unit and 19 units of C_RES2 set a near 1.949} 1400 2150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 2250 0 0 {name=CG model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1600 2220 0 1 {name=l353 lab=top}
-C {lab_pin.sym} 1600 2280 0 1 {name=l354 lab=vss}
-C {capa.sym} 1500 2250 0 0 {name=CPFG value=1.45f}
-C {lab_pin.sym} 1500 2220 0 1 {name=l355 lab=top}
-C {lab_pin.sym} 1500 2280 0 1 {name=l356 lab=vss}

@@ -74,5 +74,8 @@ leakage at ff, 85 C with 0.2 V across is 2 pA, which moves a C_RES1 set by under
 two periods that it holds e2. On ss seeds 1 and 3, which read a = 1.9735 and 1.9327 with the lvt
 switches, the native switches give 1.9745 and 1.9744.
 
-The channel charge of the native device raises a by about 0.3 % at every corner, because a
-thicker, longer gate leaves more signal-dependent charge on the pair when it opens.
+On ss seed 3 the native switches read 1.9744 against 1.9699 for the lvt switches with their
+mismatch turned off, so the native device itself raises a by about 0.2 % there (schematic). The
+drawn stage is centred with the native switches in place (the page on the coefficient of the drawn
+stage), and the spread over 30 seeds of the drawn stage is in the mismatch table that ``make
+mismatch`` writes (doc/mismatch.rst).

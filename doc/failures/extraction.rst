@@ -21,26 +21,45 @@ Fix
 The CDAC schematics now carry a fringe estimate of 1.45 fF a unit from the top plate to each
 bottom plate, as the drawn array showed, so drawn and undrawn units scale alike. With that in
 place the extracted stage read a = 2.043 and a gain of 15.90 at tt without mismatch, and C_RES2 was
-cut from 20 to 19 units a side, which read a = 1.970. The last 1 % comes from one unit per side
-from the CDAC2 top plate to ground. The top-plate parasitic had come out at 0.85 % of C2 on the
-cdac bench, against the 2 % that a was centred for in the plan.
+cut from 20 to 19 units a side, which read a = 1.970.
 
-.. list-table:: Residue bench at tt without mismatch, extracted stage
+The drawn stage was then changed in three ways that each moved a down: vssa shields between the
+C_RES2 bus and set a, between the two C_RES1 sets and between set b and C_F's bottom plate cut the
+couplings of the floating pairs from 3.2 to 0.6 fF (res2p to res1ap) and from 5.7 to 0.7 fF (res1bp
+to feedp); the dead-zone clamp went into both ring amplifiers; and a grounded MIM unit had been put
+on each CDAC2 top plate while a still read high. With all three, a read 1.922, 1.919 and 1.922 at
+tt, ss and ff, the last under the lower limit of 1.9198. The grounded unit was taken out again,
+which raised a by 1 %.
+
+.. list-table:: Residue bench without mismatch, extracted stage
    :header-rows: 1
 
    * - Run
      - a
      - k1
      - gain
-   * - first extraction, schematic CDACs without fringe
+   * - first extraction, schematic CDACs without fringe, tt
      - 2.002
      - 0.978
      - 14.82
-   * - with the CDAC fringe estimates
+   * - with the CDAC fringe estimates, tt
      - 2.043
      - 1.000
      - 15.90
-   * - the same, one C_RES2 unit a side taken out of the extracted netlist
+   * - the same, one C_RES2 unit a side taken out of the extracted netlist, tt
      - 1.970
      - 1.015
      - 15.90
+   * - shields, clamp and a grounded unit on each CDAC2 top plate; tt, ss, ff
+     - 1.922, 1.919, 1.922
+     - 1.062, 1.061, 1.064
+     - 15.88, 15.89, 15.81
+   * - as built, without the grounded unit; tt, ss, ff
+     - 1.941, 1.938, 1.941
+     - 1.070, 1.069, 1.072
+     - 15.88, 15.89, 15.81
+
+The last two rows are ``signoff sim signoff/residue.toml residue --corner C --samples 0`` on the
+layout that ``make layout`` builds. The as-built a lies 0.4 % under the centre of the window; the
+next step of the CDAC2 unit count would move it by about 0.3 % by analysis and would change the stage-2 range,
+so it is left there, and the margin over mismatch is in the mismatch table (``make mismatch``).

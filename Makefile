@@ -56,11 +56,22 @@ test: unit-tests signoff
 unit-tests: netlists rtl layout
 	tclsh tests/all.tcl build/tests/summary
 
+# the configurations run side by side, each into its own log, printed when all have ended
 signoff: netlists rtl layout
-	@for config in $(CONFIGS); do \
-	    echo "signoff run $$config"; \
-	    signoff run $$config || exit 1; \
-	done
+	@mkdir -p build/signoff_logs; \
+	pids=""; \
+	for config in $(CONFIGS); do \
+	    log=build/signoff_logs/$$(basename $$config .toml).log; \
+	    echo "signoff run $$config > $$log"; \
+	    signoff run $$config > $$log 2>&1 & pids="$$pids $$!:$$config:$$log"; \
+	done; \
+	status=0; \
+	for entry in $$pids; do \
+	    pid=$${entry%%:*}; rest=$${entry#*:}; config=$${rest%%:*}; log=$${rest#*:}; \
+	    wait $$pid || status=1; \
+	    echo; echo "signoff run $$config"; cat $$log; \
+	done; \
+	exit $$status
 
 # 40 conversions at ss and ff, too long for CI; the table is committed
 cm-drift: netlists rtl layout
@@ -73,10 +84,12 @@ SWEEP_JOBS ?= $(shell nproc)
 # 30 mismatch seeds of the residue stage at tt, ss and ff, too long for CI; the page is committed
 mismatch: netlists rtl layout
 	@rm -rf build/mismatch && mkdir -p build/mismatch
+	@# a missed row is recorded, not a stop; the table script fails on any run without its figures
 	@for corner in tt ss ff; do \
 	    echo "signoff sim signoff/rigshape.toml residue --corner $$corner --samples 30"; \
 	    signoff sim -j $(SWEEP_JOBS) signoff/rigshape.toml residue --corner $$corner --samples 30 --out build/mismatch/$$corner \
-	        > build/mismatch/$$corner.log 2>&1 || { cat build/mismatch/$$corner.log; exit 1; }; \
+	        > build/mismatch/$$corner.log 2>&1; \
+	    echo "signoff sim ended with status $$?" | tee -a build/mismatch/$$corner.log; \
 	done
 	tclsh scripts/mismatch_table.tcl build/mismatch > build/mismatch.rst
 	mv build/mismatch.rst doc/mismatch.rst
@@ -84,10 +97,12 @@ mismatch: netlists rtl layout
 # block benches at the crossings of process, supply, temperature and passives; the page is committed
 crossed: netlists rtl layout
 	@rm -rf build/crossed && mkdir -p build/crossed
+	@# a missed row is recorded, not a stop; the table script fails on any run without its figures
 	@for bench in residue startup comparator cdac; do \
 	    echo "signoff sim sweeps/crossed.toml $$bench"; \
 	    signoff sim -j $(SWEEP_JOBS) sweeps/crossed.toml $$bench --out build/crossed/$$bench \
-	        > build/crossed/$$bench.log 2>&1 || { cat build/crossed/$$bench.log; exit 1; }; \
+	        > build/crossed/$$bench.log 2>&1; \
+	    echo "signoff sim ended with status $$?" | tee -a build/crossed/$$bench.log; \
 	done
 	tclsh scripts/crossed_table.tcl build/crossed > build/crossed_corners.rst
 	mv build/crossed_corners.rst doc/crossed_corners.rst

@@ -117,3 +117,136 @@ Second set of cases
      - The start-up bench takes its final value from a normally started run with the same
        input, corner and seed, and measures the second amplify phase after the ramp has ended.
      - startup row.
+
+Review of the landed design
+---------------------------
+
+The landed netlists and waveforms were read once more, and the findings N1 to N6 of that reading
+were worked before the corners were closed and the residue stage was drawn. Rows whose covering run
+is outside CI name the make target that repeats it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The ring amplifiers were enabled a tick before amplify with C_F's output plate still at
+       vcm, so for that tick the loop was open and the outputs went to 0 V and 1.8 V before C_F
+       landed on them.
+     - medium
+     - The output stage of each ring amplifier is enabled by amp, not en, and the outputs are
+       held at vcm until amp, so C_F closes onto vcm. The first two stages still wake a tick
+       early. settle_time_ns at ss over three seeds read 54 to 69 ns before and 54 to 72 ns
+       after (schematic, 2 ns trapezoidal set-up), so the rail excursion had not set the
+       settling time.
+     - residue bench settle_time_ns and the settling row.
+   * - L2
+     - Several phase lines made and broke on one clock edge (up1/dn1 against smp1, up2/dn2 and
+       smp2 against cm2, cm1/cm2 against up/dn, and the C_RES resets against amp and fb1a/fb1b),
+       so driver skew joined vcm to a reference, the input or a summing node. The smallest gap
+       on the transistor drivers was -557 ps at ss and -452 ps at ff.
+     - medium
+     - Every line that takes over a node makes half a tick after the line that it replaces has
+       broken, from a rising-edge and a falling-edge flop. The smallest gap is now 15.06 ns at
+       ss and 15.16 ns at ff.
+     - phases bench, project row phase_break_before_make (at least 100 ps at ss and ff).
+   * - N1
+     - With the trapezoidal rule and a 2 ns step the residue deck carried a 0.2 mV two-step
+       sawtooth, and gear at 2 ns would damp a real ring. At reltol 1e-4 the trapezoidal rule
+       also read a 0.1 % low (1.9674 against 1.9694 from either method at reltol 1e-5).
+     - medium
+     - The residue and start-up decks run with gear, and a paced capacitor pair holds the step
+       under 50 ps from 190 ns into each measured amplify phase to its end, where the step is
+       printed as window_step_ps (30 to 31 ps). With both dead zones shorted, period 0 at tt
+       gave the same ring in the settling window with this set-up as with a 50 ps step
+       throughout (0.367 mV differential, 2.86 mV common mode, excited by the opening of the
+       CDAC2 top plates). tail_pp_mv did not fail: without its dead zone the amplifier did not
+       ring on its own at tt, ss or ff (0.05, 0.19 and 0.002 mV at most, schematic). A sustained
+       common-mode ring was seen at the crossed corner of C1.
+     - rows residue_solver_step and startup_solver_step (at most 50 ps); ``make
+       dead-zone-check``.
+   * - N2
+     - residue.spice held the wire-load estimates of the routes to CDAC1 and CDAC2, which the
+       extraction of the drawn cell would have dropped.
+     - medium
+     - The route estimates (5 fF on each summing node, 10 fF on each output and CDAC2 top plate)
+       are in adc.spice and in the residue, start-up benches, and residue.spice and the ring
+       amplifier keep none. a at ss over three seeds read 1.9327 to 1.9734 before the move and
+       1.9327 to 1.9735 after (schematic).
+     - coefficient_a row on the extracted stage.
+   * - N6
+     - Over 30 seeds a spread with a sigma of 0.0091 at ss against 0.0038 at tt, and a and k1
+       moved against each other.
+     - high
+     - The lvt sharing switches had about 0.1 V of overdrive at ss, 1.71 V, -20 C, so the share
+       of e2 followed their threshold mismatch (doc/failures/coefficient_spread.rst). They are
+       native nmos now. ss seeds 1 and 3 read a = 1.9735 and 1.9327 before and 1.9745 and
+       1.9744 after.
+     - ``make mismatch`` (doc/mismatch.rst).
+   * - P1
+     - The native sharing switches conducted while the CDAC2 top plates floated near ground
+       after power-up, and the start-up row read 1.57 mV at tt.
+     - medium
+     - The control holds the CDAC2 top plates at vcm in reset (doc/failures/power_up.rst). The
+       start-up row reads 0.24, 0.24 and 0.09 mV at tt, ss and ff (schematic).
+     - startup row.
+   * - E1
+     - The drawn stage read a = 1.998 to 2.007 and a gain of 14.8 at tt, because Magic
+       extracts about 1.4 fF of plate fringe a MIM unit that the kit's model leaves out, and
+       the C_RES2 plates carry 22 fF of wiring.
+     - high
+     - Fringe estimates of 1.45 fF a unit in the undrawn CDACs, C_RES2 cut to 19 units a side,
+       and vssa shields that cut the coupling of the floating pairs from 3.2 to 0.6 fF (res2p to
+       res1ap) and from 5.7 to 0.7 fF (res1bp to feedp) (doc/failures/extraction.rst). The drawn
+       stage reads a = 1.941, 1.938 and 1.941 and a gain of 15.88, 15.89 and 15.81 at tt, ss and
+       ff without mismatch (extracted).
+     - coefficient_a and coefficient_a_drawn rows on the extracted stage.
+   * - C1
+     - At ss with low res and cap, 1.89 V and -20 C the dead zone of the ring amplifiers nearly
+       closed and the common-mode loop rang through amplify: cm_tail_pp_mv 4.24 against at
+       most 2 (schematic, crossed-corner run).
+     - high
+     - The dead-zone resistors are 24 kohm each (L 22.1 um) instead of 20 kohm, which opens the
+       dead zone where the bias current is low (doc/failures/dead_zone.rst). The same crossing
+       read 1.34 mV after (schematic).
+     - ``make crossed`` (doc/crossed_corners.rst), extracted stage.
+   * - C2
+     - At ff with high res and cap, 1.71 V and 85 C the dead zone grew to 0.84 V and swallowed
+       the loop gain: settle_error_mv 1.59 with settling done 189 ns into amplify, and 14.7 mV
+       at the same crossing at 1.89 V (schematic).
+     - high
+     - An lvt nmos with its gate on its drain clamps drive_p to drive_n in each ring amplifier,
+       so the dead zone stays under about 0.58 V. The crossing read 0.50 mV, done 141 ns into
+       amplify, and 0.41 mV at 1.89 V (schematic). The drawn stage misses there again (C3).
+     - ``make crossed`` (doc/crossed_corners.rst), extracted stage.
+   * - C3
+     - On the drawn stage two fast crossings still miss: at ff, 1.89 V, -20 C settle_error_mv
+       7.53, tail_pp_mv 2.39, a 1.874, and at ff with high res and cap, 1.71 V, 85 C
+       settle_error_mv 4.96, a 1.884 (extracted); the start-up bench reads 5.56 and 2.97 mV
+       there. The output overshoots by about half its step
+       and crawls back inside a dead zone of 0.52 V.
+     - high
+     - Open. A 20 um clamp met the high-res crossing (0.45 mV, a 1.930) and brought the cold one
+       to 4.45 mV in netlist probes (doc/failures/dead_zone.rst); both stay in signoff/pending.
+     - ``make crossed`` (doc/crossed_corners.rst).
+   * - N3
+     - A layout slip that LVS passes: a summing-node strap drawn beside an output line adds
+       about 3.9 fF from inp to outp and from inn to outn, in parallel with C_F.
+     - medium
+     - Kept as a planted fault (tests/faults/summing_node_beside_output.patch), a patch to a copy
+       of layout/residue.tcl. The coefficient falls by 2 to 3 %, below the lower limit.
+     - faults check of signoff/residue.toml: row coefficient_a_drawn on the extracted stage at
+       tt, ss and ff.
+   * - F1
+     - A schematic slip in a cell that stays undrawn: the precharge device of latch node xn in
+       the stage-1 StrongARM drawn with its drain on dp, the drain of the input pair, so xn
+       precharges only to a threshold below vdd.
+     - medium
+     - Kept as a planted fault (tests/faults/precharge_on_wrong_node.patch). The comparator
+       bench reads failures = 2 at tt, ss and ff with it applied.
+     - faults check of signoff/rigshape.toml: row comparator_decisions.

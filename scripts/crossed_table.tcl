@@ -55,7 +55,9 @@ puts "This page is written by \`\`make crossed\`\` (scripts/crossed_table.tcl) f
 puts "$record, made by \`\`signoff sim sweeps/crossed.toml BENCH\`\` for the residue, startup,"
 puts "comparator and cdac benches. Each bench ran once at each corner of sweeps/crossed.toml, without"
 puts "mismatch. Corner names give the process, supply and temperature, and lowrc or highrc a"
-puts "resistor and capacitor corner against the transistors."
+puts "resistor and capacitor corner against the transistors. Wherever a bench holds the residue stage,"
+puts "it is the extracted netlist of the drawn stage; the other cells are schematic, which is why"
+puts "signoff's row lines below say \"on the schematic\"."
 puts ""
 dict for {bench names} $benches {
     set title "Bench $bench"

@@ -1,5 +1,6 @@
 # writes the 30-seed record of `make mismatch` as a reStructuredText page
-# usage: tclsh scripts/mismatch_table.tcl RECORD_FOLDER > doc/mismatch.rst
+# usage: tclsh scripts/mismatch_table.tcl RECORD_FOLDER ?SEEDS? > doc/mismatch.rst
+# SEEDS is the number of runs that each corner must hold, 30 unless given
 
 set script_dir [file dirname [file normalize [info script]]]
 source [file join $script_dir measure.tcl]
@@ -11,8 +12,12 @@ proc fail {message} {
     exit 1
 }
 
-if {$argc != 1} {
-    fail "usage: mismatch_table.tcl RECORD_FOLDER"
+if {$argc < 1 || $argc > 2} {
+    fail "usage: mismatch_table.tcl RECORD_FOLDER ?SEEDS?"
+}
+set seeds [expr {$argc == 2 ? [lindex $argv 1] : 30}]
+if {![string is integer -strict $seeds] || $seeds < 2} {
+    fail "seed count '$seeds' is not an integer of 2 or more"
 }
 set record [lindex $argv 0]
 set corners {tt ss ff}
@@ -28,6 +33,9 @@ if {[catch {
         }
         set logs [dict get $runs $corner]
         set samples($corner) [llength $logs]
+        if {$samples($corner) != $seeds} {
+            error "$corner has $samples($corner) runs, $seeds expected"
+        }
         foreach name $figures {
             set values($corner,$name) {}
         }
@@ -52,7 +60,9 @@ puts ""
 puts "This page is written by \`\`make mismatch\`\` (scripts/mismatch_table.tcl) from the runs in"
 puts "$record, made by \`\`signoff sim signoff/rigshape.toml residue --corner CORNER --samples 30\`\`"
 puts "at tt, ss and ff. Each run is the residue bench with its own fixed mismatch seed. Sigma is the"
-puts "sample standard deviation."
+puts "sample standard deviation. The residue stage in every run is the extracted netlist of the drawn"
+puts "stage; the cells around it in the bench are schematic, which is why signoff's row lines below say"
+puts "\"on the schematic\"."
 puts ""
 foreach corner $corners {
     set title "Corner $corner, $samples($corner) seeds"

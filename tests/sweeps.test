@@ -93,15 +93,22 @@ proc fake_record {folder drop} {
 test mismatch-page "the page gives the mean and the margins of a" -body {
     set folder [makeDirectory record_good]
     fake_record $folder {}
-    set code [catch {exec tclsh [file join $root scripts mismatch_table.tcl] $folder} output]
+    set code [catch {exec tclsh [file join $root scripts mismatch_table.tcl] $folder 2} output]
     list $code [regexp {Corner ss, 2 seeds} $output] [regexp {mean of a lies 2\.1 sigma above its lower limit \(1\.9198\) and 2\.0 sigma below} $output]
 } -result {0 1 1}
 
 test mismatch-page-missing "a record without one figure fails" -body {
     set folder [makeDirectory record_missing]
     fake_record $folder tail_pp_mv
-    catch {exec tclsh [file join $root scripts mismatch_table.tcl] $folder} output
+    catch {exec tclsh [file join $root scripts mismatch_table.tcl] $folder 2} output
     set output
 } -match glob -result "*tail_pp_mv not found*"
+
+test mismatch-page-short "a corner with fewer runs than seeds fails" -body {
+    set folder [makeDirectory record_short]
+    fake_record $folder {}
+    catch {exec tclsh [file join $root scripts mismatch_table.tcl] $folder} output
+    set output
+} -match glob -result "*tt has 2 runs, 30 expected*"
 
 cleanupTests

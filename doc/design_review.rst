@@ -179,6 +179,23 @@ is outside CI name the make target that repeats it.
        amplifier keep none. a at ss over three seeds read 1.9327 to 1.9734 before the move and
        1.9327 to 1.9735 after (schematic).
      - coefficient_a row on the extracted stage.
+   * - L3
+     - On the drawn stage the phases bench read -564 ns at ss and ff in the clean-clone CI run:
+       about 0.45 ns dips of inverted phase lines through 90 % of vdd when the neighbouring
+       track in the column switches (cs2 beside rst1b_b, 19 fF), which the bench counts as a make
+       (doc/failures/phase_crosstalk.rst).
+     - medium
+     - Open. The column tracks need shields or a new order; the row fails CI until then.
+     - phases bench, project row phase_break_before_make.
+   * - N5
+     - The spec check took 1945 s on 8 cores before any layout, and the drawn stage, the 50 ps
+       solver step and the faults add to it.
+     - medium
+     - The two configurations run side by side, the faults are aimed at the comparator bench and
+       at the residue bench of the drawn stage, and the transfer benches take G from a one-period
+       run. The swdrv cut would remove 10 of 516 devices and was not taken. The clean-clone
+       ``.ci/run`` of revision 739881e took 2967 s (doc/failures/level_time.rst).
+     - the README's CI wall time.
    * - N6
      - Over 30 seeds a spread with a sigma of 0.0091 at ss against 0.0038 at tt, and a and k1
        moved against each other.
@@ -186,7 +203,9 @@ is outside CI name the make target that repeats it.
      - The lvt sharing switches had about 0.1 V of overdrive at ss, 1.71 V, -20 C, so the share
        of e2 followed their threshold mismatch (doc/failures/coefficient_spread.rst). They are
        native nmos now. ss seeds 1 and 3 read a = 1.9735 and 1.9327 before and 1.9745 and
-       1.9744 after.
+       1.9744 after (schematic). Over 30 seeds of the drawn stage the sigma of a is 0.0040,
+       0.0026 and 0.0033 at tt, ss and ff, and its mean lies at least 5.1 sigma inside both
+       limits (extracted).
      - ``make mismatch`` (doc/mismatch.rst).
    * - P1
      - The native sharing switches conducted while the CDAC2 top plates floated near ground

@@ -120,3 +120,19 @@ but not the cold one. Both crossings stay listed in signoff/pending with these f
 step is a clamp that holds a lower voltage when cold (a wider device still, or one of lower
 threshold), then the locked corners, the mismatch record and the crossed-corner run again on the
 redrawn stage.
+
+Settling spread over mismatch
+-----------------------------
+
+The first 30-seed record of the landed schematic had one ff seed still settling 177 ns into
+amplify. Single-seed runs that turned one group of mismatch off at a time named the ring amplifiers'
+own mismatch as its cause: on ff seed 2 the settling time fell from 133.5 to 89.6 ns with the ring
+amplifiers' mismatch off and the rest left on (schematic). The offsets of the second stage move
+where inside the dead zone the loop comes to rest, and a seed that rests near an edge of it leaves
+the last few mV to the weak current of the output devices, the same crawl as at the fast crossings.
+
+With the clamp and the 24 kohm resistors, the drawn stage over 30 seeds (doc/mismatch.rst, ``make
+mismatch``, extracted) settles 91 to 119 ns into amplify at ff with settle_error_mv at most 0.55,
+and at ss 69 to 107 ns with at most 0.57 mV. tt now has the widest spread: 68 to 174 ns, and
+settle_error_mv from 0.28 to 1.28 (seed 27), mean 0.56 and sigma 0.24, which leaves 6 sigma to the
+limit of 2 mV.

@@ -1,0 +1,32 @@
+Phase-line crosstalk in the drawn stage
+=======================================
+
+The phases bench read a smallest gap of 15.06 ns at ss and 15.16 ns at ff when the residue stage was
+a schematic. In the clean-clone CI run of the drawn stage it read -564,134 ps at ss and -563,580 ps
+at ff, so the row phase_break_before_make (at least 100 ps) failed.
+
+Cause
+-----
+
+The gap is not a late break. The bench counts a line as conducting while either of its driver
+outputs is within 10 % of vdd of its on level, and on the drawn stage some of the inverted outputs
+dip through that mark for about 0.45 ns when the line beside them in the column switches. In the ss
+run g_rst1b_b fell below 90 % of vdd from 1.50137 to 1.50181 us, at tick 11 of the second
+conversion, when cs2 falls on the track next to it; the bench took that as rst1b making while fb1b
+still held the C_RES1 set b plates, 564 ns before fb1b broke. The same run shows g_fb1b_b dipping
+when rst1b falls beside it and g_fb1a_b when fb1b falls.
+
+The extracted netlist of the drawn stage (CI run, build/signoff/residue/netlists/residue.spice)
+gives 18 to 25 fF between neighbouring phase-line tracks of the column (cs2 to rst1b_b 19.3 fF,
+fb1a_b to fb1b 23.4 fF, fb1b_b to rst1b 21.4 fF) against about 50 fF of wiring on each line. The
+tracks are 0.3 um metal2 lines at a 0.5 um pitch, and each line is flanked by a line of another
+phase.
+
+Fix
+---
+
+Not made yet. Widening the track pitch to 0.9 um in the script (one variable) ran the tracks into
+the switches beside the channel (62 metal2 spacing errors, vcm shorted to amp), so the column needs
+its tracks re-placed: a vssa shield between the tracks of different phases, or each line beside its
+own complement and a quiet line only. The threshold of the bench stays as it is. The row stays a
+failure in CI until the redrawn stage meets it.

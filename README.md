@@ -26,49 +26,69 @@ and two alternating C_RES1 sets and fed back, giving NTF = (1 - 1.949 z^-1 + z^-
 
 ## Results
 
-Every figure below comes from simulations of the schematic netlists (no layout is drawn yet), in
-the run of `.ci/run` on a clean clone of this revision: `signoff run signoff/rigshape.toml` ended
-SIGNOFF OPEN (every miss is a part listed in signoff/pending), its spec check took 1945 s on 8
-cores, and the project's own tests ended 29 passed, 0 failed. "Seeds" are the fixed mismatch seeds
-of the row.
+Every figure below comes from the run of `.ci/run` on a clean clone of revision 739881e:
+`signoff run signoff/rigshape.toml` and `signoff run signoff/residue.toml` ran side by side.
+residue ended SIGNOFF PASS. rigshape ended SIGNOFF FAIL: the project row phase_break_before_make
+read -564 ns at ss and ff on the drawn stage, from crosstalk between phase-line tracks in its column
+(doc/failures/phase_crosstalk.rst), and every other failed item stands in signoff/pending. The
+project's own tests ended 64 passed, 0 failed. The whole `.ci/run` took 2967 s (49.5 minutes) of
+wall time on 8 cores, almost all of it in `make test`. The residue stage is drawn (layout/residue.tcl), and every bench
+that holds it (residue, startup and both transfer benches) simulates its extracted netlist; the
+CDACs, comparators and drivers around it are schematic. "Seeds" are the fixed mismatch seeds of the
+row. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that
+every failed item stands in signoff/pending.
 
 | Row | Limit | Result | Bench, corners, netlist |
 |---|---|---|---|
-| settling | at most 2 mV | 0.26 to 0.63 mV | residue, tt ss ff, 3 seeds each, schematic |
-| stability_differential | at most 1 mV | 0.002 to 0.16 mV | residue, tt ss ff, 3 seeds each, schematic |
-| stability_common_mode | at most 2 mV | 0.01 to 0.82 mV | residue, tt ss ff, 3 seeds each, schematic |
-| coefficient_a | 1.9198 to 1.9782 | 1.9327 to 1.9734 | residue, tt ss ff, 3 seeds each, schematic |
-| startup | at most 2 mV | 0.26 (tt), 0.22 (ss), 0.74 (ff) mV | startup, nominal, schematic |
-| transfer_typical_monotonic | 0 | 0 | transfer_tt, tt, schematic |
-| transfer_typical_linearity | at most 1.5 LSB | 0.10 LSB | transfer_tt, tt, schematic |
-| transfer_corners | at most 2 LSB | 0.12 to 0.34 LSB | transfer, tt ss ff, 2 seeds each, schematic |
-| analog_power | at most 120 uW | 40.0 uW | transfer_tt, tt, schematic |
-| analog_power_stretch | at most 70 uW | 40.0 uW | transfer_tt, tt, schematic |
+| settling | at most 2 mV | 0.28 to 0.62 mV | residue, tt ss ff, 3 seeds each, extracted |
+| stability_differential | at most 1 mV | 0.0027 to 0.36 mV | residue, tt ss ff, 3 seeds each, extracted |
+| stability_common_mode | at most 2 mV | 0.0082 to 0.40 mV | residue, tt ss ff, 3 seeds each, extracted |
+| coefficient_a | 1.9198 to 1.9782 | 1.9380 to 1.9419 | residue, tt ss ff, 3 seeds each, extracted |
+| startup | at most 2 mV | 0.24 (tt), 0.25 (ss), 0.10 (ff) mV | startup, nominal, extracted |
+| transfer_typical_monotonic | 0 | 0 | transfer_tt, tt, extracted |
+| transfer_typical_linearity | at most 1.5 LSB | 0.38 LSB | transfer_tt, tt, extracted |
+| transfer_corners | at most 2 LSB | 0 to 0.23 LSB | transfer, tt ss ff, 2 seeds each, extracted |
+| analog_power | at most 120 uW | 44.1 uW | transfer_tt, tt, extracted |
+| analog_power_stretch | at most 70 uW | 44.1 uW | transfer_tt, tt, extracted |
+| settling (drawn stage) | at most 2 mV | 0.38 to 0.46 mV | residue in signoff/residue.toml, tt ss ff, extracted |
+| coefficient_a_drawn | 1.9198 to 1.9782 | 1.9380 to 1.9413 | residue in signoff/residue.toml, tt ss ff, extracted |
 | sndr | at least 64 dB | not built | the model is not built yet |
 | model_agreement | at most 1 LSB | not built | the model is not built yet |
 
-Project rows from the design review: the end-point span of the transfer runs lies within 32 codes of
-14746 (3.6 codes in transfer_tt, 0.4 to 6.1 codes in transfer), the stage-2 codes at +-0.9 FS stay
-within 1 to 62 (15 to 56 seen), and cm_carry is at most 0.5 (0.02 to 0.06 in residue).
+Project rows: the end-point span of the transfer runs lies within 32 codes of 14746 (2.6 codes in
+transfer_tt, 0.4 to 16.6 codes in transfer), the stage-2 codes at +-0.9 FS stay within 1 to 62 (16
+to 56 seen), cm_carry is at most 0.5 (0.16 to 0.19 in residue), both comparators and both CDACs
+decide every step (0 failures), the CDAC2 top-plate parasitic is 0.69 to 0.93 % of C2 (at most
+3.5 %), and the solver step over the measured windows is 30.2 to 30.8 ps (at most 50 ps) in the
+residue and start-up benches. phase_break_before_make missed, as above. The planted faults were
+caught: the StrongARM precharge fault by comparator_decisions, and the summing-node strap in the
+layout by coefficient_a_drawn. The rows marked extracted simulate the drawn residue stage; the
+comparator and cdac benches hold only undrawn cells and run on their schematics.
 
-Further figures of this run: residue stage gain 15.94 to 16.11, k1 1.017 to 1.086, settling done
-31 to 132 ns into amplify, ring-amplifier power 27.6 to 31.6 uW at tt, macro power 15 to 17 uW at ss and
-97 to 106 uW at ff (transfer). One whole-converter level of transfer_tt took 502 s of CPU time
-(cpu_s) with every bench of the run sharing the machine, and 227 s alone. The saved
-nodes of each level (residue outputs, CDAC top plates, both comparator outputs and the cs2, cs1a,
-cs1b and amp phase lines) are in `level.raw` of each `level_N` folder of the transfer_tt run, for
-example build/signoff/rigshape/spec/transfer_tt/tt/level_0/level.raw after `make test`.
+The drawn residue stage (both ring amplifiers with C_AZ and CST, C_F, C_RES2, both C_RES1 sets,
+the CMFB and their switches) is 21,993 um2 (residue.area_um2, reported only); its DRC (KLayout
+and Magic), LVS and extraction pass in signoff/residue.toml.
+
+![Drawn residue stage](doc/residue_layout.png)
+
+Outside CI, `make mismatch` ran the residue bench with 30 seeds at tt, ss and ff on the extracted
+stage (doc/mismatch.rst): a lay between 1.9307 and 1.9472 in all 90 runs, with a sigma of 0.0040, 0.0026 and 0.0033 at tt, ss and ff, so its mean lies at least 5.1 sigma inside both limits, and settle_error_mv was at most 1.28 (tt). `make crossed` ran the residue, startup, comparator and cdac
+benches at 13 crossings of process, supply, temperature and passives (doc/crossed_corners.rst).
+Two fast crossings miss on the extracted stage and stand in signoff/pending with their figures:
+ff at 1.89 V and -20 C (settle_error_mv 7.53, a 1.874) and ff with high res and cap at 1.71 V and
+85 C (settle_error_mv 4.96, a 1.884); doc/failures/dead_zone.rst gives the cause and the attempts.
 
 ## Set-up
 
 On a fresh machine, from the repository root:
 
-    make         # netlists every cell, compiles the control and runs the typical transfer
+    make         # netlists every cell, compiles the control, draws the residue stage and runs the typical transfer
     make test    # the project's own tests, then `signoff run` on every configuration in signoff/
 
 The project needs `signoff`, the sign-off command installed on the machine, together with ngspice,
-xschem, Icarus Verilog and tclsh with tcllib, and the SKY130 PDK under `$PDK_ROOT`. `.ci/run`
-installs the Debian packages that the image may lack and runs `make test`. Only a last line of
+xschem, Magic, Netgen, KLayout, Icarus Verilog and tclsh with tcllib, and the SKY130 PDK under
+`$PDK_ROOT`. `.ci/run` installs the Debian packages that the image may lack, runs `make test` and
+prints signoff/pending and the count of the project's own tests. Only a last line of
 `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failed item
 stands in `signoff/pending`, which lists each unmet row with its figure and each part that is not
 built yet.
@@ -79,12 +99,17 @@ built yet.
 |---|---|
 | xschem/ | leaf cells (tgate, swdrv, strongarm1, strongarm2, cdac1, cdac2, ringamp, cmfb) |
 | spice/ | residue.spice and adc.spice, the levels above the leaves |
+| layout/ | Magic Tcl that draws the residue stage and its ring amplifier |
 | rtl/ | control.sv and its d_cosim wrapper |
 | benches/ | ngspice decks of the block benches |
-| scripts/ | Tcl: transfer benches, deck assembly and measurements |
-| signoff/ | configuration, the locked limits (copied unchanged) and the pending list |
-| tests/ | the project's own tests; inputs written here are in tests/cases/ |
-| doc/ | design review table and design failure notes |
+| scripts/ | Tcl: transfer and phase benches, deck assembly, measurements, sweep pages; the layout plot |
+| signoff/ | configurations, the locked limits (copied unchanged) and the pending list |
+| sweeps/ | configurations of the runs outside CI: crossed corners and the common-mode record |
+| tests/ | the project's own tests; inputs written here are in tests/cases/, planted faults in tests/faults/ |
+| doc/ | design review, design failure notes, the mismatch, crossed-corner and common-mode pages |
 
-Other make targets are `make netlists`, `make rtl`, `make transfer-tt`, `make cosim-smoke` and
-`make test-recombination`.
+Other make targets are `make netlists`, `make rtl`, `make layout` (build/layout/residue.gds),
+`make layout-plot` (doc/residue_layout.png), `make transfer-tt`, `make cosim-smoke` and
+`make test-recombination`. Outside CI, `make mismatch`, `make crossed` and `make cm-drift` write
+their pages under doc/, and `make dead-zone-check` runs the residue bench with both dead zones
+shorted on a patched copy.

@@ -16,6 +16,13 @@ conversion, when cs2 falls on the track next to it; the bench took that as rst1b
 still held the C_RES1 set b plates, 564 ns before fb1b broke. The same run shows g_fb1b_b dipping
 when rst1b falls beside it and g_fb1a_b when fb1b falls.
 
+A rerun of the same ss level deck outside CI, with the minima of the inverted lines measured,
+gives the depth of the dips: g_rst1b_b falls from 1.71 V to 1.380 V, g_fb1b_b to 1.486 V and
+g_fb1a_b to 1.474 V, against the bench's mark of 1.539 V. The pmos of each switch sits near vcm,
+so at 1.38 V on its gate it is still off by about 0.5 V; the row fails on a dip that does not
+conduct, but the row's mark is the project's test and stays. The coupling has to fall to about a
+half to bring the deepest dip above the mark.
+
 The extracted netlist of the drawn stage (CI run, build/signoff/residue/netlists/residue.spice)
 gives 18 to 25 fF between neighbouring phase-line tracks of the column (cs2 to rst1b_b 19.3 fF,
 fb1a_b to fb1b 23.4 fF, fb1b_b to rst1b 21.4 fF) against about 50 fF of wiring on each line. The

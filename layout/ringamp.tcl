@@ -56,8 +56,8 @@ namespace eval ringamp {
     variable resistor_length 11.05
     variable resistor_x 28.925
     variable head_x 22.4
+    # Segments come in series pairs, each pair joined at its east end.
     variable segments {R1B 16.8 middle 0 R1A 15.6 drive_p -0.6 R2A 14.4 drive_n 0.6 R2B 13.2 middle 0}
-    variable folds {{16.8 15.6} {14.4 13.2}}
 
     # dead-zone clamp below the string, drain and source pads on the drive risers
     variable clamp_top 11.2
@@ -220,7 +220,6 @@ proc ringamp::resistors {} {
     variable resistor_x
     variable head_x
     variable segments
-    variable folds
     variable pads
 
     set def [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 \
@@ -234,9 +233,9 @@ proc ringamp::resistors {} {
 
     # east ends joined in pairs
     set east [expr {$resistor_x + $resistor_length / 2.0 + 1.9}]
-    foreach fold $folds {
-        rect metal1 [expr {$east - 0.15}] [expr {[tcl::mathfunc::min {*}$fold] - 0.125}] \
-            [expr {$east + 0.15}] [expr {[tcl::mathfunc::max {*}$fold] + 0.125}]
+    foreach {- y1 - - - y2 - -} $segments {
+        rect metal1 [expr {$east - 0.15}] [expr {min($y1, $y2) - 0.125}] \
+            [expr {$east + 0.15}] [expr {max($y1, $y2) + 0.125}]
     }
 }
 

@@ -41,9 +41,8 @@ test missing-netlist "a missing cell netlist is refused by name" -body {
     run_transfer $fake -0.9 0 0.9
 } -match glob -result {1 {transfer: /nonexistent/cells.spice is missing*}}
 
-set netlist [makeFile "* no cells\n" cells.spice [file join [temporaryDirectory] transfer_run]]
-set no_kit [list SIGNOFF_DIR [file join [temporaryDirectory] transfer_run] \
-    SIGNOFF_HEADER /nonexistent/header.spice SIGNOFF_NETLIST $netlist SIGNOFF_VDD 1.8]
+set netlist [makeFile "* no cells\n" cells.spice [dict get $fake SIGNOFF_DIR]]
+set no_kit [dict replace $fake SIGNOFF_NETLIST $netlist]
 
 test missing-kit "a missing kit header fails the gain run" -body {
     run_transfer $no_kit -0.9 0 0.9

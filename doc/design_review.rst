@@ -185,7 +185,13 @@ is outside CI name the make target that repeats it.
        track in the column switches (cs2 beside rst1b_b, 19 fF), which the bench counts as a make
        (doc/failures/phase_crosstalk.rst).
      - medium
-     - Open. The column tracks need shields or a new order; the row fails CI until then.
+     - Each phase line in the column and over the array now runs beside its own complement, a
+       supply or one of seven vssa screens only; the largest coupling between lines of different
+       phases fell from 25 fF to 0.36 fF. The phases bench on the redrawn stage, run alone outside
+       CI (signoff sim, build/lead/ph_ss and ph_ff), reads 10,859 ps at ss and 12,457 ps at ff
+       (amp breaking before rst2 makes on the C_RES2 plates). a without mismatch on the redrawn
+       stage reads 1.9414, 1.9377 and 1.9413 at tt, ss and ff (1.9413, 1.9380 and 1.9413 before),
+       so the 30-seed mismatch record, made before the screens, was not rerun.
      - phases bench, project row phase_break_before_make.
    * - N5
      - The spec check took 1945 s on 8 cores before any layout, and the drawn stage, the 50 ps

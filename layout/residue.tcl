@@ -53,8 +53,14 @@ namespace eval residue {
     # with these gaps both sets carry the same wiring capacitance.
     variable buses {R -9.3 A -6.9 B -5.35 feed -3.8 top2 -2.8 cross -2.05 own -0.8}
     variable shields {-7.6 R A -6.2 A B -4.5 B feed}
-    variable column_tracks {vssa vdda vcm out amp amp_b fb1a fb1a_b fb1b fb1b_b rst1b rst1b_b cs2 rst2 rst2_b rst1a rst1a_b cs1a cs1b}
-    variable controls {amp amp_b fb1a fb1a_b fb1b fb1b_b rst1b rst1b_b cs2 rst2 rst2_b rst1a rst1a_b cs1a cs1b}
+    # Each phase line runs beside its own complement, a supply or a vssa screen only: at 0.5 um
+    # pitch two lines of different phases couple 18 to 25 fF, and an edge on one dipped the
+    # other's driver output through its 10 % mark. The north lines over the array keep the same
+    # order, and each screen track ends on its own north screen, so the two form one staircase.
+    variable column_tracks {vssa vdda vcm out amp amp_b screen fb1a fb1a_b screen fb1b fb1b_b screen
+        rst1b rst1b_b screen cs2 screen rst2 rst2_b screen rst1a rst1a_b screen cs1a screen cs1b}
+    variable controls {amp amp_b screen fb1a fb1a_b screen fb1b fb1b_b screen rst1b rst1b_b screen
+        cs2 screen rst2 rst2_b screen rst1a rst1a_b screen cs1a screen cs1b}
     variable tracks
     variable origin
     variable track_u0 5.8
@@ -705,6 +711,14 @@ proc residue::lines {} {
             via 2 $far [band_y $name]
             reach [list track $far $name] [band_y $name]
         }
+        # the vssa band runs on under the column to the foot of every screen
+        set y [band_y vssa]
+        set screens [screens_x $side]
+        rect metal3 [track_of $side vssa] [expr {$y - 0.15}] [lindex $screens end] [expr {$y + 0.15}]
+        foreach x $screens {
+            via 2 $x $y
+            reach [list track $x screen] $y
+        }
         # dummy rings to vssa
         set x [expr {$edge - $side * 0.4}]
         rect metal3 [expr {$x - 0.25}] [band_y vssa] [expr {$x + 0.25}] [expr {[row_y -1] - 1.5}]
@@ -722,16 +736,25 @@ proc residue::lines {} {
 
     # phase lines over the array
     set index 0
+    set screen 0
     foreach name $controls {
         set y [north_y $index]
-        set east [track_of 1 $name]
-        rect metal3 0.3 [expr {$y - 0.15}] [expr {$east + 0.2}] [expr {$y + 0.15}]
+        set xs {}
         foreach side {-1 1} {
-            set x [track_of $side $name]
+            if {$name eq "screen"} {
+                lappend xs [lindex [screens_x $side] $screen]
+            } else {
+                lappend xs [track_of $side $name]
+            }
+        }
+        rect metal3 0.3 [expr {$y - 0.15}] [expr {[lindex $xs 1] + 0.2}] [expr {$y + 0.15}]
+        foreach x $xs {
             via 2 $x $y
             reach [list track $x $name] $y
         }
-        if {$name ni {amp amp_b}} {
+        if {$name eq "screen"} {
+            incr screen
+        } elseif {$name ni {amp amp_b}} {
             label_at $name metal3 0.6 $y
         }
         incr index
@@ -757,6 +780,18 @@ proc residue::lines {} {
 
 proc residue::track_of {side name} {
     return [switch_x $side [track_u $name]]
+}
+
+# x of the screen tracks of the column in hand, from the inside out
+proc residue::screens_x {side} {
+    variable tracks
+    variable track_u0
+    variable track_pitch
+    set xs {}
+    foreach index [lsearch -all -exact $tracks screen] {
+        lappend xs [switch_x $side [expr {$track_u0 + $track_pitch * $index}]]
+    }
+    return $xs
 }
 
 proc residue::draw {} {

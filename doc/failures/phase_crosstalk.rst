@@ -32,8 +32,26 @@ phase.
 Fix
 ---
 
-Not made yet. Widening the track pitch to 0.9 um in the script (one variable) ran the tracks into
-the switches beside the channel (62 metal2 spacing errors, vcm shorted to amp), so the column needs
-its tracks re-placed: a vssa shield between the tracks of different phases, or each line beside its
-own complement and a quiet line only. The threshold of the bench stays as it is. The row stays a
-failure in CI until the redrawn stage meets it.
+Widening the track pitch to 0.9 um in the script (one variable) was tried first and ran the tracks
+into the switches beside the channel (62 metal2 spacing errors, vcm shorted to amp): the CMFB
+switches take their track offsets from the same pitch, while the channel lines are drawn at a
+fixed 0.5 um.
+
+The column now keeps its 0.5 um pitch and gives each phase line only its own complement, a supply
+or a vssa screen as neighbour: seven screen tracks stand between the pairs (amp, fb1a, fb1b, rst1b,
+cs2, rst2, rst1a, cs1a and cs1b), and the phase lines over the array, which ran at 0.8 um in the
+same order and coupled as much again, carry seven screens in the same places. Each screen track
+rises from the vssa band, which now runs on under the column, to its own screen over the array, so
+the two form one staircase. The column is 3.5 um wider on each side and the block 6.4 um taller.
+
+In the extraction of the redrawn stage (signoff run of signoff/residue.toml, drc, lvs and pex
+only, build/lead/phys4) the largest coupling between two lines of different phases is 0.36 fF
+(cs1b to rst1a_b), against 15 to 25 fF before; the coupling between a line and its own complement
+is 22 to 27 fF as before (63 fF for amp and amp_b, which also run side by side in the channel). DRC (KLayout and Magic), LVS and pex pass.
+
+The phases bench on the redrawn stage, run alone outside CI (signoff sim of signoff/rigshape.toml,
+build/lead/ph_ss and build/lead/ph_ff), reads 10,859 ps at ss and 12,457 ps at ff; the smallest
+gap is now amp breaking before rst2 makes on the C_RES2 plates, as on the schematic.
+The residue bench of signoff/residue.toml on the redrawn stage, without mismatch (build/lead/ext3_tt,
+ext3_ss and ext3_ff), reads a = 1.9414, 1.9377 and 1.9413 at tt, ss and ff, against 1.9413,
+1.9380 and 1.9413 before the screens, and settle_error_mv 0.46, 0.41 and 0.38.

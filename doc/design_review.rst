@@ -180,18 +180,19 @@ is outside CI name the make target that repeats it.
        1.9327 to 1.9735 after (schematic).
      - coefficient_a row on the extracted stage.
    * - L3
-     - On the drawn stage the phases bench read -564 ns at ss and ff in the clean-clone CI run:
-       about 0.45 ns dips of inverted phase lines through 90 % of vdd when the neighbouring
-       track in the column switches (cs2 beside rst1b_b, 19 fF), which the bench counts as a make
-       (doc/failures/phase_crosstalk.rst).
+     - On the drawn stage the phases bench read -564 ns at ss and ff in the clean-clone CI run of
+       revision 739881e: about 0.45 ns dips of inverted phase lines through 90 % of vdd when the
+       neighbouring track in the column switches (cs2 beside rst1b_b, 19 fF), which the bench
+       counts as a make (doc/failures/phase_crosstalk.rst).
      - medium
      - Each phase line in the column and over the array now runs beside its own complement, a
        supply or one of seven vssa screens only; the largest coupling between lines of different
-       phases fell from 25 fF to 0.36 fF. The phases bench on the redrawn stage, run alone outside
-       CI (signoff sim, build/lead/ph_ss and ph_ff), reads 10,859 ps at ss and 12,457 ps at ff
-       (amp breaking before rst2 makes on the C_RES2 plates). a without mismatch on the redrawn
-       stage reads 1.9414, 1.9377 and 1.9413 at tt, ss and ff (1.9413, 1.9380 and 1.9413 before),
-       so the 30-seed mismatch record, made before the screens, was not rerun.
+       phases fell from 25 fF to 0.36 fF. The phases bench on the redrawn stage reads 10,859 ps
+       at ss and 12,457 ps at ff (amp breaking before rst2 makes on the C_RES2 plates), in a run
+       outside CI (signoff sim, build/lead/ph_ss and ph_ff) and in the clean-clone CI run of
+       revision 77a7f70. a without mismatch on the redrawn stage reads 1.9414, 1.9377 and 1.9413
+       at tt, ss and ff (1.9413, 1.9380 and 1.9413 before), so the 30-seed mismatch record, made
+       before the screens, was not rerun.
      - phases bench, project row phase_break_before_make.
    * - N5
      - The spec check took 1945 s on 8 cores before any layout, and the drawn stage, the 50 ps
@@ -200,7 +201,8 @@ is outside CI name the make target that repeats it.
      - The two configurations run side by side, the faults are aimed at the comparator bench and
        at the residue bench of the drawn stage, and the transfer benches take G from a one-period
        run. The swdrv cut would remove 10 of 516 devices and was not taken. The clean-clone
-       ``.ci/run`` of revision 739881e took 2967 s (doc/failures/level_time.rst).
+       ``.ci/run`` of revision 739881e took 2967 s, and that of revision 77a7f70, with the
+       phase-line screens, 3660 s (doc/failures/level_time.rst).
      - the README's CI wall time.
    * - N6
      - Over 30 seeds a spread with a sigma of 0.0091 at ss against 0.0038 at tt, and a and k1

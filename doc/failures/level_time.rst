@@ -43,11 +43,15 @@ device count of the swdrv bank, which is not changed in this cut.
 Bench times in CI
 -----------------
 
-Wall time of each run in the clean-clone CI run of revision 739881e (``.ci/run``, 2967 s in all on 8
+Wall time of each run in the clean-clone CI run of revision 77a7f70 (``.ci/run``, 3660 s in all on 8
 cores), from the time each deck was written to the last write of its log in
 build/signoff/NAME/spec. Both configurations ran side by side, so up to about 40 simulations shared
 the 8 cores and every run here is slower than alone. The spec check of signoff/rigshape.toml took
-2894 s, and the spec and faults checks of signoff/residue.toml 597 s and 1311 s.
+3594 s, and the spec and faults checks of signoff/residue.toml 786 s and 1511 s. The same benches
+took 10 to 30 % longer than in the CI run of revision 739881e (2967 s in all), whose stage had no
+screens between its phase lines. Run outside CI beside other simulations, the residue bench at tt
+took 412 s before the screens and 458 s after; how much of the rise comes from the redrawn stage
+and how much from the load on the machine was not separated.
 
 .. list-table::
    :header-rows: 1
@@ -59,44 +63,44 @@ the 8 cores and every run here is slower than alone. The spec check of signoff/r
      - First start to last end (s)
    * - rigshape, residue
      - 9
-     - 1321
-     - 703
-     - 1912
+     - 1511
+     - 875
+     - 2266
    * - rigshape, startup
      - 3
-     - 779
-     - 729
-     - 806
+     - 882
+     - 796
+     - 909
    * - rigshape, comparator
      - 3
-     - 158
-     - 155
-     - 466
+     - 277
+     - 235
+     - 705
    * - rigshape, cdac
      - 3
-     - 424
-     - 370
-     - 424
+     - 530
+     - 518
+     - 566
    * - rigshape, phases
      - 2
-     - 391
-     - 372
-     - 393
+     - 488
+     - 467
+     - 515
    * - rigshape, transfer_tt (5 levels and the gain run)
      - 6
-     - 1541
-     - 1291
-     - 1694
+     - 1912
+     - 1605
+     - 2095
    * - rigshape, transfer (3 corners, 2 seeds, 3 levels and the gain run each)
      - 24
-     - 1548
-     - 1076
-     - 2256
+     - 1920
+     - 1368
+     - 2791
    * - residue, residue (spec check)
      - 3
-     - 594
-     - 588
-     - 594
+     - 782
+     - 765
+     - 782
 
 The residue bench is the costliest block bench now: the step of at most 50 ps over its settling
 windows and the extracted stage cost about five times the schematic run of the landed design. The
@@ -104,5 +108,5 @@ levers taken were the two configurations side by side, the faults aimed at short
 comparator bench for the StrongARM fault, the residue bench of the drawn stage for the layout
 fault) and a gain run of one period inside the transfer benches. The swdrv bank holds 212 of the
 516 MOSFETs of the macro, but only five of its 53 lines (cmp1_clk, cmp2_clk, cs2, cs1a, cs1b) could
-drop an inverter, 10 devices in all, so that lever was not taken. CI ran 49.5 minutes, inside the
+drop an inverter, 10 devices in all, so that lever was not taken. CI ran 61.0 minutes, inside the
 75 minutes allowed at this stage.

@@ -47,11 +47,14 @@ the two form one staircase. The column is 3.5 um wider on each side and the bloc
 In the extraction of the redrawn stage (signoff run of signoff/residue.toml, drc, lvs and pex
 only, build/lead/phys4) the largest coupling between two lines of different phases is 0.36 fF
 (cs1b to rst1a_b), against 15 to 25 fF before; the coupling between a line and its own complement
-is 22 to 27 fF as before (63 fF for amp and amp_b, which also run side by side in the channel). DRC (KLayout and Magic), LVS and pex pass.
+is 22 to 27 fF as before (63 fF for amp and amp_b, which also run side by side in the channel).
+DRC (KLayout and Magic), LVS and pex pass.
 
-The phases bench on the redrawn stage, run alone outside CI (signoff sim of signoff/rigshape.toml,
+The phases bench on the redrawn stage, run outside CI (signoff sim of signoff/rigshape.toml,
 build/lead/ph_ss and build/lead/ph_ff), reads 10,859 ps at ss and 12,457 ps at ff; the smallest
-gap is now amp breaking before rst2 makes on the C_RES2 plates, as on the schematic.
-The residue bench of signoff/residue.toml on the redrawn stage, without mismatch (build/lead/ext3_tt,
-ext3_ss and ext3_ff), reads a = 1.9414, 1.9377 and 1.9413 at tt, ss and ff, against 1.9413,
-1.9380 and 1.9413 before the screens, and settle_error_mv 0.46, 0.41 and 0.38.
+gap is now amp breaking before rst2 makes on the C_RES2 plates, as on the schematic. The
+clean-clone CI run of revision 77a7f70 read the same figures, and the row passed.
+
+The residue bench of signoff/residue.toml on the redrawn stage, without mismatch
+(build/lead/ext3_tt, ext3_ss and ext3_ff), reads a = 1.9414, 1.9377 and 1.9413 at tt, ss and ff,
+against 1.9413, 1.9380 and 1.9413 before the screens, and settle_error_mv 0.46, 0.41 and 0.38.

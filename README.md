@@ -26,57 +26,61 @@ and two alternating C_RES1 sets and fed back, giving NTF = (1 - 1.949 z^-1 + z^-
 
 ## Results
 
-Every figure below comes from the run of `.ci/run` on a clean clone of revision 739881e:
+Every figure below comes from the run of `.ci/run` on a clean clone of revision 77a7f70:
 `signoff run signoff/rigshape.toml` and `signoff run signoff/residue.toml` ran side by side.
-residue ended SIGNOFF PASS. rigshape ended SIGNOFF FAIL: the project row phase_break_before_make
-read -564 ns at ss and ff on the drawn stage, from crosstalk between phase-line tracks in its column
-(doc/failures/phase_crosstalk.rst), and every other failed item stands in signoff/pending. The
-project's own tests ended 64 passed, 0 failed. The whole `.ci/run` took 2967 s (49.5 minutes) of
-wall time on 8 cores, almost all of it in `make test`. The residue stage is drawn (layout/residue.tcl), and every bench
-that holds it (residue, startup and both transfer benches) simulates its extracted netlist; the
-CDACs, comparators and drivers around it are schematic. "Seeds" are the fixed mismatch seeds of the
-row. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that
-every failed item stands in signoff/pending.
+residue ended SIGNOFF PASS. rigshape ended SIGNOFF OPEN: every failed item stands in
+signoff/pending (the model, its bench, the logic benches and the flow, which are not built yet).
+The project's own tests ended 64 passed, 0 failed. The whole `.ci/run` took 3660 s (61.0 minutes)
+of wall time on 8 cores, almost all of it in `make test`. The residue stage is drawn
+(layout/residue.tcl), and every bench that holds it (residue, startup and both transfer benches)
+simulates its extracted netlist; the CDACs, comparators and drivers around it are schematic.
+"Seeds" are the fixed mismatch seeds of the row. Only a last line of `SIGNOFF PASS` from
+`signoff run` is signed off; `SIGNOFF OPEN` means that every failed item stands in signoff/pending.
 
 | Row | Limit | Result | Bench, corners, netlist |
 |---|---|---|---|
 | settling | at most 2 mV | 0.28 to 0.62 mV | residue, tt ss ff, 3 seeds each, extracted |
 | stability_differential | at most 1 mV | 0.0027 to 0.36 mV | residue, tt ss ff, 3 seeds each, extracted |
 | stability_common_mode | at most 2 mV | 0.0082 to 0.40 mV | residue, tt ss ff, 3 seeds each, extracted |
-| coefficient_a | 1.9198 to 1.9782 | 1.9380 to 1.9419 | residue, tt ss ff, 3 seeds each, extracted |
-| startup | at most 2 mV | 0.24 (tt), 0.25 (ss), 0.10 (ff) mV | startup, nominal, extracted |
+| coefficient_a | 1.9198 to 1.9782 | 1.9380 to 1.9417 | residue, tt ss ff, 3 seeds each, extracted |
+| startup | at most 2 mV | 0.10 to 0.25 mV | startup, tt ss ff, extracted |
 | transfer_typical_monotonic | 0 | 0 | transfer_tt, tt, extracted |
-| transfer_typical_linearity | at most 1.5 LSB | 0.38 LSB | transfer_tt, tt, extracted |
-| transfer_corners | at most 2 LSB | 0 to 0.23 LSB | transfer, tt ss ff, 2 seeds each, extracted |
+| transfer_typical_linearity | at most 1.5 LSB | 0.24 LSB | transfer_tt, tt, extracted |
+| transfer_corners | at most 2 LSB | 0.008 to 0.23 LSB | transfer, tt ss ff, 2 seeds each, extracted |
 | analog_power | at most 120 uW | 44.1 uW | transfer_tt, tt, extracted |
 | analog_power_stretch | at most 70 uW | 44.1 uW | transfer_tt, tt, extracted |
 | settling (drawn stage) | at most 2 mV | 0.38 to 0.46 mV | residue in signoff/residue.toml, tt ss ff, extracted |
-| coefficient_a_drawn | 1.9198 to 1.9782 | 1.9380 to 1.9413 | residue in signoff/residue.toml, tt ss ff, extracted |
+| coefficient_a_drawn | 1.9198 to 1.9782 | 1.9377 to 1.9414 | residue in signoff/residue.toml, tt ss ff, extracted |
 | sndr | at least 64 dB | not built | the model is not built yet |
 | model_agreement | at most 1 LSB | not built | the model is not built yet |
 
-Project rows: the end-point span of the transfer runs lies within 32 codes of 14746 (2.6 codes in
-transfer_tt, 0.4 to 16.6 codes in transfer), the stage-2 codes at +-0.9 FS stay within 1 to 62 (16
-to 56 seen), cm_carry is at most 0.5 (0.16 to 0.19 in residue), both comparators and both CDACs
+Project rows: the end-point span of the transfer runs lies within 32 codes of 14746 (0.6 codes in
+transfer_tt, 0.4 to 10.1 codes in transfer), the stage-2 codes at +-0.9 FS stay within 1 to 62 (16
+to 56 seen), cm_carry is at most 0.5 (0.150 to 0.181 in residue), both comparators and both CDACs
 decide every step (0 failures), the CDAC2 top-plate parasitic is 0.69 to 0.93 % of C2 (at most
-3.5 %), and the solver step over the measured windows is 30.2 to 30.8 ps (at most 50 ps) in the
-residue and start-up benches. phase_break_before_make missed, as above. The planted faults were
+3.5 %), the solver step over the measured windows is 30.2 to 30.8 ps (at most 50 ps) in the
+residue and start-up benches, and the smallest gap from a phase line's break to a conflicting
+make is 10,859 ps at ss and 12,457 ps at ff (at least 100 ps, phases bench). The planted faults were
 caught: the StrongARM precharge fault by comparator_decisions, and the summing-node strap in the
 layout by coefficient_a_drawn. The rows marked extracted simulate the drawn residue stage; the
 comparator and cdac benches hold only undrawn cells and run on their schematics.
 
 The drawn residue stage (both ring amplifiers with C_AZ and CST, C_F, C_RES2, both C_RES1 sets,
-the CMFB and their switches) is 21,993 um2 (residue.area_um2, reported only); its DRC (KLayout
+the CMFB and their switches) is 22,788 um2 (residue.area_um2, reported only); its DRC (KLayout
 and Magic), LVS and extraction pass in signoff/residue.toml.
 
 ![Drawn residue stage](doc/residue_layout.png)
 
 Outside CI, `make mismatch` ran the residue bench with 30 seeds at tt, ss and ff on the extracted
-stage (doc/mismatch.rst): a lay between 1.9307 and 1.9472 in all 90 runs, with a sigma of 0.0040, 0.0026 and 0.0033 at tt, ss and ff, so its mean lies at least 5.1 sigma inside both limits, and settle_error_mv was at most 1.28 (tt). `make crossed` ran the residue, startup, comparator and cdac
-benches at 13 crossings of process, supply, temperature and passives (doc/crossed_corners.rst).
-Two fast crossings miss on the extracted stage and stand in signoff/pending with their figures:
-ff at 1.89 V and -20 C (settle_error_mv 7.53, a 1.874) and ff with high res and cap at 1.71 V and
-85 C (settle_error_mv 4.96, a 1.884); doc/failures/dead_zone.rst gives the cause and the attempts.
+stage of revision 739881e (doc/mismatch.rst), before the vssa screens between its phase lines, which
+moved a without mismatch by at most 0.0003: a lay between 1.9307 and 1.9472 in all 90 runs, with a
+sigma of 0.0040, 0.0026 and 0.0033 at tt, ss and ff, so its mean lies at least 5.1 sigma inside both
+limits, and settle_error_mv was at most 1.28 (tt). `make crossed` ran the residue, startup,
+comparator and cdac benches on the same revision at 13 crossings of process, supply, temperature and
+passives (doc/crossed_corners.rst). Two fast crossings miss on the extracted stage and stand in
+signoff/pending with their figures: ff at 1.89 V and -20 C (settle_error_mv 7.53, a 1.874) and ff
+with high res and cap at 1.71 V and 85 C (settle_error_mv 4.96, a 1.884); doc/failures/dead_zone.rst
+gives the cause and the attempts.
 
 ## Set-up
 

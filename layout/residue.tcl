@@ -274,12 +274,16 @@ proc residue::column_x {side} {
 
 proc residue::track_u {name} {
     variable tracks
-    variable track_u0
-    variable track_pitch
     set index [lsearch -exact $tracks $name]
     if {$index < 0} {
         error "no track $name in this column"
     }
+    return [track_u_at $index]
+}
+
+proc residue::track_u_at {index} {
+    variable track_u0
+    variable track_pitch
     return [expr {$track_u0 + $track_pitch * $index}]
 }
 
@@ -737,12 +741,13 @@ proc residue::lines {} {
     # phase lines over the array
     set index 0
     set screen 0
+    set screens [dict create -1 [screens_x -1] 1 [screens_x 1]]
     foreach name $controls {
         set y [north_y $index]
         set xs {}
         foreach side {-1 1} {
             if {$name eq "screen"} {
-                lappend xs [lindex [screens_x $side] $screen]
+                lappend xs [lindex [dict get $screens $side] $screen]
             } else {
                 lappend xs [track_of $side $name]
             }
@@ -785,11 +790,9 @@ proc residue::track_of {side name} {
 # x of the screen tracks of the column in hand, from the inside out
 proc residue::screens_x {side} {
     variable tracks
-    variable track_u0
-    variable track_pitch
     set xs {}
     foreach index [lsearch -all -exact $tracks screen] {
-        lappend xs [switch_x $side [expr {$track_u0 + $track_pitch * $index}]]
+        lappend xs [switch_x $side [track_u_at $index]]
     }
     return $xs
 }

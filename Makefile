@@ -4,8 +4,8 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists rtl transfer-tt test unit-tests signoff test-recombination cosim-smoke cm-drift layout layout-plot mismatch crossed dead-zone-check
-all: netlists rtl layout transfer-tt
+.PHONY: all netlists rtl model transfer-tt test unit-tests signoff test-recombination cosim-smoke cm-drift layout layout-plot mismatch crossed dead-zone-check
+all: netlists rtl model layout transfer-tt
 
 netlists: $(NETLISTS)
 
@@ -18,6 +18,15 @@ build/xschem/%.spice: xschem/%.sch
 rtl: build/rtl/control_cosim.vvp
 
 layout: build/layout/residue.gds
+
+model: build/model/model_tb
+
+# Verilator leaves its objects beside the binary; it is built for any x86-64, never -march=native
+build/model/model_tb: model/model_tb.sv model/adc_analog.sv rtl/control.sv
+	@mkdir -p $(@D)
+	verilator --binary --timing -O2 --top-module model_tb -Mdir build/model/obj -o model_tb $^ > build/model/verilator.log 2>&1 || \
+	    { cat build/model/verilator.log >&2; exit 1; }
+	cp build/model/obj/model_tb $@
 
 # Magic takes its commands on standard input
 build/layout/residue.gds: layout/residue.tcl layout/ringamp.tcl
@@ -48,16 +57,16 @@ cosim-smoke: build/rtl/control_cosim.vvp
 	grep -E '^[a-z0-9_]+ = ' build/cosim_smoke.log
 	grep -qx 'failures = 0' build/cosim_smoke.log
 
-transfer-tt: netlists rtl layout
+transfer-tt: netlists rtl model layout
 	signoff sim signoff/rigshape.toml transfer_tt --corner tt
 
 test: unit-tests signoff
 
-unit-tests: netlists rtl layout
+unit-tests: netlists rtl model layout
 	tclsh tests/all.tcl build/tests/summary
 
 # the configurations run side by side, each into its own log, printed when all have ended
-signoff: netlists rtl layout
+signoff: netlists rtl model layout
 	@mkdir -p build/signoff_logs; \
 	pids=""; \
 	for config in $(CONFIGS); do \

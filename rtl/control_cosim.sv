@@ -18,6 +18,8 @@ module control_cosim (
   reg [11:0] gain_coefficient;
   string     conversions_path;
   integer    conversions_file;
+  string     decisions_path;
+  integer    decisions_file;
   integer    sample;
 
   initial begin
@@ -30,6 +32,12 @@ module control_cosim (
         || $value$plusargs("conversions+%s", conversions_path)) begin
       conversions_file = $fopen(conversions_path, "w");
       if (conversions_file == 0) $display("control_cosim: cannot open %s", conversions_path);
+    end
+    decisions_file = 0;
+    if ($value$plusargs("decisions=%s", decisions_path)
+        || $value$plusargs("decisions+%s", decisions_path)) begin
+      decisions_file = $fopen(decisions_path, "w");
+      if (decisions_file == 0) $display("control_cosim: cannot open %s", decisions_path);
     end
   end
 
@@ -93,6 +101,15 @@ module control_cosim (
         $fflush(conversions_file);
       end
       sample <= sample + 1;
+    end
+
+  // raw decisions of every sample from the first, for replays in the model: stage 1 and
+  // stage 2 of sample p are both known when the word of period p + 1 is formed
+  always @(posedge clk)
+    if (rst_n && decisions_file != 0 && logic_core.reset_n && logic_core.tick == 5'd9
+        && logic_core.periods != 2'd0) begin
+      $fdisplay(decisions_file, "%0d %0d", logic_core.stage1_code, logic_core.up2);
+      $fflush(decisions_file);
     end
 
 endmodule

@@ -133,6 +133,21 @@ proc decks::power {log} {
     return $total
 }
 
+# residue-stage output of each period where the CDAC2 top plate opens, in the middle of tick 27:
+# the clock crosses vdd/2 half a nanosecond into each edge, the count starts two edges after
+# reset, and the switch drivers add about a nanosecond
+proc decks::residue_measures {} {
+    variable tick
+    variable reset_ns
+    set start [expr {5 * $tick + 0.5}]
+    set text "let vres = v(xadc.outp) - v(xadc.outn)\n"
+    for {set period 0} {$period < int($decks::periods)} {incr period} {
+        set at [expr {$start + ($period * 32 + 27.5) * $tick + 1.0}]
+        append text "meas tran residue_$period find vres at=${at}n\n"
+    }
+    return $text
+}
+
 # names of the control's 53 phase lines, in the order of the cosim output vector
 proc decks::phase_lines {} {
     set lines {smp1 tsmp1 cmp1_clk}
@@ -238,7 +253,8 @@ proc decks::logic {folder coefficient lines} {
     }
     return "* conversion control and bridges
 .model control_logic d_cosim simulation=\"ivlng\" delay=300p
-+ sim_args=\[\"$vvp\" \"+gain_coefficient=$coefficient\" \"+conversions+$conversions\"\]
++ sim_args=\[\"$vvp\" \"+gain_coefficient=$coefficient\" \"+conversions+$conversions\"
++ \"+decisions+[file join $folder decisions.txt]\"\]
 .model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 .model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=200p t_fall=200p
 ainputs \[clk rst_n cmp1 cmp2\] \[d_clk d_rst_n d_cmp1 d_cmp2\] logic_in

@@ -4,6 +4,9 @@
 set script_dir [file dirname [file normalize [info script]]]
 source [file join $script_dir measure.tcl]
 source [file join $script_dir decks.tcl]
+source [file join $script_dir blocks.tcl]
+source [file join $script_dir modelrun.tcl]
+source [file join $script_dir trim.tcl]
 
 proc fail {message} {
     puts stderr "transfer: $message"
@@ -32,13 +35,45 @@ set work $::env(SIGNOFF_DIR)
 set take 6
 set keep 4
 
-# gain from this corner's own residue block run
-if {[catch {decks::run_residue $work} gain]} {
-    fail $gain
+# the model of this corner and seed from its block runs, and the trim on its staircase
+if {[catch {modelrun::require_binary} message]} {
+    fail $message
 }
-set coefficient [expr {round(1024.0 * 1024.0 / (77.0 * $gain))}]
-puts "gain = [format %.4f $gain]"
+set seed 1
+if {[info exists ::env(SIGNOFF_SEED)] && [string is integer -strict $::env(SIGNOFF_SEED)]} {
+    set seed [expr {$::env(SIGNOFF_SEED) + 1}]
+}
+set decks {}
+foreach block {residue weights noise} {
+    set folder [file join $work $block]
+    file mkdir $folder
+    if {[catch {blocks::write_$block $folder} deck]} {
+        fail $deck
+    }
+    lappend decks $deck [decks::start $deck]
+}
+set failures {}
+foreach {deck channel} $decks {
+    if {[catch {decks::finish $channel $deck} message]} {
+        lappend failures $message
+    }
+}
+if {[llength $failures] > 0} {
+    fail [join $failures \n]
+}
+set model_folder [file join $work model]
+file mkdir $model_folder
+if {[catch {
+    set logs [lmap {deck channel} $decks {decks::read_text [file rootname $deck].log}]
+    set figures [modelrun::figures {*}$logs]
+    set trimmed [trim::run [modelrun::staircase $model_folder $figures $seed]]
+} message]} {
+    fail "model and trim: $message"
+}
+set coefficient [dict get $trimmed gain_coefficient]
+puts "gain = [format %.4f [dict get $figures gain]]"
 puts "gain_coefficient = $coefficient"
+puts "trim_gain = [format %.4f [dict get $trimmed trim_gain]]"
 
 # one whole-converter run a level, all at once, one thread each
 set runs {}
@@ -46,7 +81,7 @@ set index 0
 foreach level $levels {
     set folder [file join $work level_$index]
     file mkdir $folder
-    set deck [decks::write_level $folder $level $coefficient]
+    set deck [decks::write_level $folder $level $coefficient {} [decks::residue_measures]]
     lappend runs [list $level $folder [decks::start $deck]]
     incr index
 }
@@ -96,3 +131,37 @@ puts "stage2_code_min = [tcl::mathfunc::min {*}$end_codes]"
 puts "stage2_code_max = [tcl::mathfunc::max {*}$end_codes]"
 puts "power_uw = [format %.2f [expr {$power_sum / [llength $runs] * 1e6}]]"
 puts "cpu_s = [format %.1f $cpu_worst]"
+
+# the model, noise off, at each level: the mean of 256 conversions after the first six, and the
+# replay of the transistor decisions against the residue-stage output of the same conversions
+set quiet [dict merge [modelrun::quiet $figures] [list seed $seed]]
+set params [file join $model_folder quiet.params]
+set model_error 0.0
+set residue_difference 0.0
+if {[catch {
+    modelrun::write_params $params $quiet
+    foreach run $runs average $averages {
+        lassign $run level folder
+        set volts [expr {0.8 * $level}]
+        set record [file join $folder model_level.txt]
+        modelrun::run $params $record [list mode dc level $volts skip 8 count 256 gain_coefficient $coefficient]
+        set model_average [modelrun::mean_lsb $record]
+        set model_error [expr {max($model_error, abs($model_average - $average))}]
+        puts "model_average_[string map {- m . p} $level]_lsb = [format %.3f $model_average]"
+
+        set replayed [file join $folder model_replay.txt]
+        set residues [file join $folder model_residue.txt]
+        modelrun::run $params $replayed [list mode dc level $volts skip 2 count 6 \
+            replay [file join $folder decisions.txt] gain_coefficient $coefficient] $residues
+        set log [decks::read_text [file join $folder level.log]]
+        set residue_difference [expr {max($residue_difference,
+            [modelrun::residue_difference $residues $log 2 7])}]
+    }
+} message]} {
+    fail "model levels: $message"
+}
+# a four-conversion average keeps up to (1 + 0.949 + 0.051 + 0.051 + 0.949 + 1)/4 of half a stage-2
+# step of shaped stage-2 error, which the model's long mean does not carry
+puts "model_error_lsb = [format %.3f $model_error]"
+puts "model_error_bound_lsb = [format %.3f [expr {4.0 / 4.0 * $coefficient / 1024.0 / 2.0}]]"
+puts "residue_difference_mv = [format %.2f [expr {$residue_difference * 1000.0}]]"

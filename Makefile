@@ -4,8 +4,8 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists rtl model transfer-tt test unit-tests signoff test-recombination cosim-smoke cm-drift layout layout-plot mismatch crossed dead-zone-check
-all: netlists rtl model layout transfer-tt
+.PHONY: all netlists rtl model flow plots transfer-tt test unit-tests signoff test-recombination cosim-smoke cm-drift layout layout-plot mismatch crossed dead-zone-check
+all: netlists rtl model layout flow transfer-tt
 
 netlists: $(NETLISTS)
 
@@ -26,7 +26,7 @@ build/model/model_tb: model/model_tb.sv model/adc_analog.sv rtl/control.sv
 	@mkdir -p $(@D)
 	verilator --binary --timing -O2 --top-module model_tb -Mdir build/model/obj -o model_tb $^ > build/model/verilator.log 2>&1 || \
 	    { cat build/model/verilator.log >&2; exit 1; }
-	cp build/model/obj/model_tb $@
+	cp build/model/obj/model_tb $@.new && mv $@.new $@
 
 # Magic takes its commands on standard input
 build/layout/residue.gds: layout/residue.tcl layout/ringamp.tcl
@@ -36,6 +36,15 @@ build/layout/residue.gds: layout/residue.tcl layout/ringamp.tcl
 	@grep -q 'Generating output for cell residue' $(@D)/residue.log || { echo "magic wrote no residue layout, see $(@D)/residue.log" >&2; rm -f $@; exit 1; }
 
 layout-plot: doc/residue_layout.png
+
+# the control through the kit's stock OpenROAD flow, in build/flow
+flow: build/flow/results/sky130hd/control/base/6_final.gds
+
+build/flow/results/sky130hd/control/base/6_final.gds: rtl/control.sv flow/config.mk flow/constraint.sdc flow/run.tcl
+	tclsh flow/run.tcl
+
+doc/control_layout.png: build/flow/results/sky130hd/control/base/6_final.gds flow/layout_plot.py
+	$(PYTHON_EXE) flow/layout_plot.py $< $@
 
 doc/residue_layout.png: build/layout/residue.gds scripts/layout_plot.py
 	$(PYTHON_EXE) scripts/layout_plot.py $< $@
@@ -81,6 +90,15 @@ signoff: netlists rtl model layout
 	    echo; echo "signoff run $$config"; cat $$log; \
 	done; \
 	exit $$status
+
+# datasheet plots from the runs that make test leaves; the residue stage is simulated again for
+# its waveform, on one thread
+plots:
+	@command -v gnuplot >/dev/null || { \
+	    export DEBIAN_FRONTEND=noninteractive; \
+	    apt-get update -q && apt-get install -y -q gnuplot-nox || { echo "could not install gnuplot-nox" >&2; exit 1; }; \
+	}
+	tclsh scripts/plots.tcl build/signoff/rigshape build/signoff/residue doc/plots
 
 # 40 conversions at ss and ff, too long for CI; the table is committed
 cm-drift: netlists rtl layout

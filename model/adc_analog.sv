@@ -54,6 +54,7 @@ module adc_analog (
   logic   replaying;
   logic [5:0] replay_stage1;
   logic [5:0] replay_stage2;
+  real        replay_residue;
 
   longint unsigned state;
 
@@ -203,20 +204,26 @@ module adc_analog (
 
   always @(negedge az) auto_zero_error = normal(noise_auto_zero);
 
-  // replayed decisions are read a conversion at a time, when the top plate opens
+  // A replay reads, a conversion at a time when the top plate opens, the stage-1 and stage-2
+  // decisions of a transistor run and its residue-stage output. The error fed back is taken from
+  // that output, because with every decision fixed the feedback recursion (poles of modulus
+  // sqrt(k1)) would grow any difference between the two outputs from one period to the next.
   always @(negedge tsmp1)
     if (replaying) begin
       integer count;
       integer word1;
       integer word2;
+      real    residue;
       // a record ends with the sample whose word left last, so the samples after it decide 0
-      count = $feof(replay_file) ? -1 : $fscanf(replay_file, "%d %d\n", word1, word2);
-      if (count == 2) begin
+      count = $feof(replay_file) ? -1 : $fscanf(replay_file, "%d %d %f\n", word1, word2, residue);
+      if (count == 3) begin
         replay_stage1 = 6'(word1);
         replay_stage2 = 6'(word2);
+        replay_residue = residue;
       end else if (count == -1 || $feof(replay_file)) begin
         replay_stage1 = 6'd0;
         replay_stage2 = 6'd0;
+        replay_residue = 0.0;
       end else begin
         $display("adc_analog: the decision file holds a garbled line");
         $fatal(1);
@@ -253,17 +260,25 @@ module adc_analog (
 
   // the replayed stage-2 word belongs to the conversion held by stage 2, one behind stage 1
   logic [5:0] replay_held;
+  real        replay_residue_held;
 
-  always @(negedge tsmp2) replay_held = replay_stage2;
+  always @(negedge tsmp2) begin
+    replay_held = replay_stage2;
+    replay_residue_held = replay_residue;
+  end
+
+  function automatic real shared_error();
+    return (replaying ? replay_residue_held : residue_output) - stage2_level();
+  endfunction
 
   always @(posedge cmp2_clk)
     if (replaying) cmp2 = replay_held[pending_bit(up2, dn2)];
     else           cmp2 = residue_output - stage2_level() + stage2_offset + normal(noise_comparator2) > 0.0;
 
   // charge sharing stores e2 with the sampling noise of each capacitor pair; reset clears it
-  always @(negedge cs2)  cres2    = residue_output - stage2_level() + normal(noise_cres2);
-  always @(negedge cs1a) cres1[0] = residue_output - stage2_level() + normal(noise_cres1);
-  always @(negedge cs1b) cres1[1] = residue_output - stage2_level() + normal(noise_cres1);
+  always @(negedge cs2)  cres2    = shared_error() + normal(noise_cres2);
+  always @(negedge cs1a) cres1[0] = shared_error() + normal(noise_cres1);
+  always @(negedge cs1b) cres1[1] = shared_error() + normal(noise_cres1);
   always @(posedge rst2)  cres2    = 0.0;
   always @(posedge rst1a) cres1[0] = 0.0;
   always @(posedge rst1b) cres1[1] = 0.0;
@@ -280,6 +295,8 @@ module adc_analog (
     replay_stage1 = 6'd0;
     replay_stage2 = 6'd0;
     replay_held = 6'd0;
+    replay_residue = 0.0;
+    replay_residue_held = 0.0;
   end
 
 endmodule

@@ -135,16 +135,22 @@ module model_tb;
   // conversion record: the word in period p + 1 is sample p
   integer sample;
   integer position;
+  integer word;
+  integer stage1;
 
   always @(negedge clk)
     if (data_valid) begin
       sample = period - 1;
       if (sample >= skip) begin
+        // a staircase is captured as a tester would, from data_out with gain_coefficient 64,
+        // where the word is 512 D1 + D2 exactly
         if (mode == "staircase") begin
           position = (sample - skip) % (settle + per_step);
+          word = int'($signed(data_out));
+          stage1 = (word + 256) >>> 9;
           if (position >= settle)
             $fdisplay(conversions_file, "%0d %0d %0d", (sample - skip) / (settle + per_step),
-                      core.d1_value, core.d2_value);
+                      stage1, word - 512 * stage1);
         end else begin
           $fdisplay(conversions_file, "%0d %0d %0d %0d", sample, core.d1_value, core.d2_value,
                     $signed(data_out));

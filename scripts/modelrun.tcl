@@ -93,7 +93,8 @@ proc modelrun::staircase {folder figures seed} {
     set params [file join $folder staircase.params]
     modelrun::write_params $params [dict merge $figures [list seed $seed]]
     set capture [file join $folder staircase.txt]
-    modelrun::run $params $capture {mode staircase from -0.76 to 0.76 steps 487 per_step 16 settle 4}
+    modelrun::run $params $capture {mode staircase from -0.76 to 0.76 steps 487 per_step 16 settle 4
+        gain_coefficient 64}
     return $capture
 }
 
@@ -118,4 +119,27 @@ proc modelrun::residue_difference {residues log from to} {
         set worst [expr {max($worst, abs([dict get $values $period] - $transistor))}]
     }
     return $worst
+}
+
+# replay file of a transistor level: its decisions of every sample from the first, each with the
+# residue-stage output of that sample from the level log
+proc modelrun::write_replay {decisions log path} {
+    set lines {}
+    set sample 0
+    foreach line [split [decks::read_text $decisions] \n] {
+        if {[string trim $line] eq ""} continue
+        if {[llength $line] != 2 || ![string is integer -strict [lindex $line 0]]
+            || ![string is integer -strict [lindex $line 1]]} {
+            error "$decisions holds a garbled line '$line'"
+        }
+        lappend lines "$line [measure::log_value $log residue_$sample]"
+        incr sample
+    }
+    if {$sample == 0} {
+        error "$decisions holds no decision"
+    }
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+    return $sample
 }

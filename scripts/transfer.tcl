@@ -133,7 +133,8 @@ puts "power_uw = [format %.2f [expr {$power_sum / [llength $runs] * 1e6}]]"
 puts "cpu_s = [format %.1f $cpu_worst]"
 
 # the model, noise off, at each level: the mean of 256 conversions after the first six, and the
-# replay of the transistor decisions against the residue-stage output of the same conversions
+# replay of the transistor decisions and fed-back errors against the residue-stage output of the
+# same conversions
 set quiet [dict merge [modelrun::quiet $figures] [list seed $seed]]
 set params [file join $model_folder quiet.params]
 set model_error 0.0
@@ -149,11 +150,13 @@ if {[catch {
         set model_error [expr {max($model_error, abs($model_average - $average))}]
         puts "model_average_[string map {- m . p} $level]_lsb = [format %.3f $model_average]"
 
+        set log [decks::read_text [file join $folder level.log]]
+        set replay [file join $folder replay.txt]
+        modelrun::write_replay [file join $folder decisions.txt] $log $replay
         set replayed [file join $folder model_replay.txt]
         set residues [file join $folder model_residue.txt]
         modelrun::run $params $replayed [list mode dc level $volts skip 2 count 6 \
-            replay [file join $folder decisions.txt] gain_coefficient $coefficient] $residues
-        set log [decks::read_text [file join $folder level.log]]
+            replay $replay gain_coefficient $coefficient] $residues
         set residue_difference [expr {max($residue_difference,
             [modelrun::residue_difference $residues $log 2 7])}]
     }

@@ -1,0 +1,433 @@
+rigshape telemetry ADC
+======================
+
+rigshape is an ADC macro for a power-management chip in SKY130 at 1.8 V. It samples the sensed
+rail voltage and inductor current at 1 MS/s and resolves a 62.5 kHz band at an oversampling ratio
+of 8. The input is differential with a full scale of 1.6 V peak-to-peak.
+
+The converter is a two-stage pipelined SAR with second-order error-feedback noise shaping. Stage 1
+samples the input on the bottom plates of a 128-unit MIM CDAC and resolves 5 bits in six
+decisions, one of them redundant. A pseudo-differential pair of self-biased ring amplifiers with
+auto-zero amplifies the stage-1 residue by G = 16 onto a 77-unit stage-2 CDAC, which resolves
+6 bits. The stage-2 error e2 is charge-shared onto C_RES2 and onto one of two alternating C_RES1
+sets and fed back, which gives the noise transfer function
+
+.. math::
+
+   NTF(z) = \frac{1 - a z^{-1} + z^{-2}}{G}, \qquad a = 2\cos\frac{\pi}{8\sqrt{3}} = 1.949
+
+The zeros of the NTF sit inside the signal band. Stage-2 quantization and comparator noise are
+pushed out of band, and the sampling network and the ring amplifiers set the SNDR. The coefficient
+a is a capacitor ratio and is not trimmed. The stage gain G is trimmed digitally through the
+gain_coefficient input. The control logic generates every phase, runs both searches and forms the
+output word (rigshape architecture, sections Signal path and Capacitors).
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 14 62
+
+   * - Pin
+     - Direction
+     - Description
+   * - vinp, vinn
+     - analog in
+     - differential input, 1.6 Vppd full scale, common mode at vcm
+   * - vrefp, vrefn, vcm
+     - analog in
+     - references of 1.3 V, 0.5 V and 0.9 V
+   * - vdda, vssa
+     - supply
+     - analog supply, 1.8 V
+   * - vddd, vssd
+     - supply
+     - logic supply, 1.8 V
+   * - clk
+     - in
+     - conversion clock, 32 MHz
+   * - rst_n
+     - in
+     - asynchronous reset, active low
+   * - gain_coefficient[11:0]
+     - in
+     - weight of one stage-2 code, see Output word
+   * - data_out[15:0]
+     - out
+     - output word, see Output word
+   * - data_valid
+     - out
+     - high for one clock when data_out is updated
+
+The pins are those of the rigshape architecture, section Ports of the macro.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Parameter
+     - Minimum
+     - Typical
+     - Maximum
+   * - vdda
+     - 1.71 V
+     - 1.8 V
+     - 1.89 V
+   * - vddd
+     -
+     - 1.8 V
+     -
+   * - Ambient temperature
+     - -20 C
+     - 27 C
+     - 85 C
+   * - vrefp
+     -
+     - 1.3 V
+     -
+   * - vrefn
+     -
+     - 0.5 V
+     -
+   * - vcm and input common mode
+     -
+     - 0.9 V
+     -
+   * - clk
+     -
+     - 32 MHz
+     -
+   * - Sample rate
+     -
+     - 1 MS/s
+     -
+   * - Full-scale input
+     -
+     - 1.6 Vppd
+     -
+
+Clock and references come from outside the macro. The results below were verified with the input
+driven through 500 ohm per side, each reference through 10 ohm and clk with 1 ns edges (rigshape
+architecture, section Benches and rows). Every result is taken at the three corners below unless
+its row names fewer.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - vdda
+     - Temperature
+     - Resistors and capacitors
+   * - tt
+     - tt
+     - 1.8 V
+     - 27 C
+     - typical
+   * - ss
+     - ss
+     - 1.71 V
+     - -20 C
+     - high
+   * - ff
+     - ff
+     - 1.89 V
+     - 85 C
+     - low
+
+Timing
+------
+
+A conversion takes 32 periods of clk (ticks of 31.25 ns). Stage 2 works on the previous sample
+while stage 1 samples and converts the next one. The phases of one conversion are listed below
+(rigshape architecture, section Timing).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 30 30 30
+
+   * - Ticks
+     - Stage 1 (sample n)
+     - Stage 2
+     - Residue stage
+   * - 0 to 7
+     - samples the input
+     - converts sample n-1
+     - first inverters auto-zero onto C_AZ
+   * - 8 to 19
+     - six decisions, two ticks each, with a C_RES1 set on the top plates
+     - shares its error onto C_RES2 (ticks 9 to 10) and a C_RES1 set (ticks 11 to 12)
+     - off
+   * - 20
+     - last DAC update
+     - idle, CDAC2 reset
+     - enabled
+   * - 21 to 28
+     - amplify (250 ns)
+     - samples the amplifier output
+     - C_F closed, C_RES2 on the summing nodes
+   * - 29 to 31
+     - C_RES1 set released and reset
+     - starts converting sample n
+     - off, C_RES2 reset
+
+The input is held when the CDAC1 top plates open, half a tick before the end of the sampling
+window. The stage-2 code of sample n is known at tick 9 of the following conversion, and data_out
+takes the word of sample n one tick later. data_valid is high for that one clock. After reset
+data_valid first rises in the third conversion (rigshape architecture, section Ports of the
+macro).
+
+The start-up row was verified with the control in reset during a 10 us ramp of vdda and the
+references. rst_n should therefore be held low until the supplies and references have settled. In
+reset the control holds the error-feedback capacitors and the CDAC2 top plates at vcm.
+
+Output word
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 16 60
+
+   * - Signal
+     - Format
+     - Meaning
+   * - gain_coefficient[11:0]
+     - unsigned
+     - weight of one stage-2 code in 1/1024 of a 10-bit LSB. Nominal is
+       round(1024 x 1024 / (77 G)), which is 851 at G = 16. The trimmed value is written by the
+       trim procedure below.
+   * - data_out[15:0]
+     - two's complement
+     - 512 D1 + D2 gain_coefficient / 64, truncated once, in 1/16 of a 10-bit LSB. D1 is the
+       stage-1 result and D2 the stage-2 code (-32 to 31).
+
+A full-scale sine (0.8 V differential peak) spans +-8192 codes of data_out, and 16384 codes
+correspond to 1.6 V. FS in the results means the 0.8 V differential half range.
+
+Results
+-------
+
+Every result comes from ``signoff run signoff/rigshape.toml`` and ``signoff run
+signoff/residue.toml`` on revision FIGURE, each row against the specification's limit. The run
+column names the bench and the configuration that holds the row. Model means the real-number
+model in Verilator, whose parameters come from block runs at the same corner and seed. Extracted
+means that the residue stage is the extracted netlist of its layout, while the CDACs, comparators
+and switch drivers around it are schematic. Seeds are the fixed mismatch seeds of the row. Every
+row is taken after G trim, with the coefficient that the trim procedure picks on the model at the
+same corner and seed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 12 12 18 20
+
+   * - Row
+     - Limit
+     - Result
+     - Netlist
+     - Corners
+     - Run
+   * - Residue settling, 200 ns into amplify
+     - at most 2 mV
+     - FIGURE
+     - extracted
+     - tt, ss, ff, 3 seeds
+     - residue bench, rigshape
+   * - Residue settling, drawn stage
+     - at most 2 mV
+     - FIGURE
+     - extracted
+     - tt, ss, ff
+     - residue bench, residue
+   * - Differential ringing, last 25 ns of amplify
+     - at most 1 mV peak-to-peak
+     - FIGURE
+     - extracted
+     - tt, ss, ff, 3 seeds
+     - residue bench, rigshape
+   * - Common-mode ringing, last 25 ns of amplify
+     - at most 2 mV peak-to-peak
+     - FIGURE
+     - extracted
+     - tt, ss, ff, 3 seeds
+     - residue bench, rigshape
+   * - Error-feedback coefficient a
+     - 1.9198 to 1.9782
+     - FIGURE
+     - extracted
+     - tt, ss, ff, 3 seeds
+     - residue bench, rigshape
+   * - Start-up after a slow supply ramp
+     - at most 2 mV
+     - FIGURE
+     - extracted
+     - tt, ss, ff
+     - startup bench, rigshape
+   * - Typical transfer, monotonic steps
+     - 0 non-monotonic steps
+     - FIGURE
+     - extracted
+     - tt
+     - transfer_tt, rigshape
+   * - Typical transfer, end-point linearity
+     - at most 1.5 LSB
+     - FIGURE
+     - extracted
+     - tt
+     - transfer_tt, rigshape
+   * - Transfer at every corner, middle level
+     - at most 2 LSB
+     - FIGURE
+     - extracted
+     - tt, ss, ff, 2 seeds
+     - transfer, rigshape
+   * - Analog power
+     - at most 120 uW
+     - FIGURE
+     - extracted
+     - tt
+     - transfer_tt, rigshape
+   * - Analog power, stretch
+     - at most 70 uW
+     - FIGURE
+     - extracted
+     - tt
+     - transfer_tt, rigshape
+   * - Model agreement
+     - at most 1 LSB
+     - FIGURE
+     - model and extracted
+     - tt
+     - transfer_tt, rigshape
+   * - SNDR, -1 dBFS tone, 62.5 kHz
+     - at least 64 dB
+     - FIGURE
+     - model
+     - tt, ss, ff, 3 seeds
+     - model bench, rigshape
+   * - SNDR, stretch
+     - at least 72 dB
+     - FIGURE
+     - model
+     - tt, ss, ff, 3 seeds
+     - model bench, rigshape
+   * - Logic bench failures
+     - 0
+     - FIGURE
+     - RTL and model
+     - tt
+     - logic, rigshape
+   * - Unknown outputs after reset
+     - 0
+     - FIGURE
+     - RTL
+     - tt
+     - reset, rigshape
+   * - Routing violations of the control
+     - 0
+     - FIGURE
+     - routed control
+     - one routing
+     - flow, rigshape
+   * - Setup slack, slow corner
+     - at least 0 ns
+     - FIGURE
+     - routed control
+     - slow, 5 % derate
+     - flow, rigshape
+   * - Hold slack, slow corner
+     - at least 0 ns
+     - FIGURE
+     - routed control
+     - slow, 5 % derate
+     - flow, rigshape
+   * - Setup slack, fast corner
+     - at least 0 ns
+     - FIGURE
+     - routed control
+     - fast, 5 % derate
+     - flow, rigshape
+   * - Hold slack, fast corner
+     - at least 0 ns
+     - FIGURE
+     - routed control
+     - fast, 5 % derate
+     - flow, rigshape
+
+The settling rows measure the largest distance of the differential output from its final value
+between 200 ns and the end of the 250 ns amplify phase after a full-scale step. The transfer rows
+average the last 4 of 6 conversions at each DC level. The typical transfer uses five levels across
++-0.9 FS and measures the inner three against the line through the outer two. The corner transfer
+uses -0.9, 0 and +0.9 FS. LSB means a 10-bit LSB. Stretch rows are reported and do not gate the
+release.
+
+ngspice has no periodic noise analysis and its devices are silent in transient. The noise terms
+of the model are therefore estimates from .noise analyses of the blocks, and the SNDR rows are
+estimates as well.
+
+The residue bench was also run at the crossings of process, supply, temperature and passives that
+the operating ranges allow. Two fast crossings miss the settling row on the extracted stage, ff at
+1.89 V and -20 C, and ff with high resistors and capacitors at 1.71 V and 85 C. Their figures and
+cause are given in Crossed corners and Dead zone at crossed corners.
+
+Power and area
+--------------
+
+The analog power is FIGURE uW at tt and 1 MS/s. It contains vdda and the charge drawn from the
+three references, averaged over whole conversions. The power of the control logic on vddd is not
+reported.
+
+Only the residue stage is drawn. It contains both ring amplifiers with their C_AZ, C_F, C_RES2,
+both C_RES1 sets, the common-mode feedback and their switches, and covers FIGURE um2. The area of
+the whole macro is not known until the other blocks are drawn.
+
+Gain trim
+---------
+
+The residue stage gain G moves with process and mismatch. A gain_coefficient that does not match
+it leaves a step in the transfer at every stage-1 transition. The trim procedure estimates the
+weight of one stage-2 code from the jumps of D2 where D1 changes along a slow DC staircase, and
+writes gain_coefficient.
+
+The capture holds one line a conversion with the step index, D1 and D2 (``step d1 d2``). Steps
+ascend one at a time, and every step holds the same number of conversions, two or more. The
+staircase must have at least 16 steps and cross at least 8 stage-1 codes. The procedure is run as::
+
+   tclsh scripts/trim.tcl CAPTURE -out FILE
+
+and prints gain_coefficient, the trimmed gain and the number of stage-1 transitions. FILE receives
+gain_coefficient alone. The procedure refuses a capture that is truncated, holds steps out of
+order, or is too coarse to separate the stage-1 transitions from the input slope. It also refuses
+a staircase whose output falls from one step to the next by more than one stage-2 code plus four
+standard errors, and a coefficient outside 1 to 4095.
+
+In verification the staircase is applied to the model at the corner and seed of each run, and the
+transistor rows use the coefficient that it returns. The pins of the macro carry data_out only.
+A production capture of D1 and D2 needs its own access to the two codes.
+
+Plots
+-----
+
+.. figure:: plots/model_spectrum.png
+
+   Output spectrum of the model with a -1 dBFS tone, at the corner and seed with the lowest SNDR.
+   The dashed line is the 62.5 kHz band edge. Power is single-sided per bin of a 16384-point
+   record.
+
+.. figure:: plots/transfer.png
+
+   Typical transfer on transistors at tt. Each point is the distance of a level average from the
+   line through the two end levels, with the model's levels beside them where they were run.
+
+.. figure:: plots/residue_settling.png
+
+   Differential output of the extracted residue stage through the first amplify phase after the
+   full-scale step, at the corner with the largest settling error. The second axis gives the
+   distance from the final value and marks the 2 mV bound from 200 ns.
+
+.. figure:: residue_layout.png
+
+   Layout of the residue stage.

@@ -110,7 +110,7 @@ Operating conditions
      - 1.6 Vppd
      -
 
-Clock and references come from outside the macro. The results below were verified with the input
+Clock and references come from outside the macro. The results below were simulated with the input
 driven through 500 ohm per side, each reference through 10 ohm and clk with 1 ns edges (rigshape
 architecture, section Benches and rows). Every result is taken at the three corners below unless
 its row names fewer.
@@ -181,7 +181,7 @@ takes the word of sample n one tick later. data_valid is high for that one clock
 data_valid first rises in the third conversion (rigshape architecture, section Ports of the
 macro).
 
-The start-up row was verified with the control in reset during a 10 us ramp of vdda and the
+The start-up row was simulated with the control in reset during a 10 us ramp of vdda and the
 references. rst_n should therefore be held low until the supplies and references have settled. In
 reset the control holds the error-feedback capacitors and the CDAC2 top plates at vcm.
 
@@ -392,6 +392,8 @@ it leaves a step in the transfer at every stage-1 transition. The trim procedure
 weight of one stage-2 code from the jumps of D2 where D1 changes along a slow DC staircase, and
 writes gain_coefficient.
 
+The staircase is captured with gain_coefficient set to 64, where data_out is exactly 512 D1 + D2,
+so D1 and D2 follow from each word (D1 = floor((data_out + 256) / 512), D2 = data_out - 512 D1).
 The capture holds one line a conversion with the step index, D1 and D2 (``step d1 d2``). Steps
 ascend one at a time, and every step holds the same number of conversions, two or more. The
 staircase must have at least 16 steps and cross at least 8 stage-1 codes. The procedure is run as::
@@ -404,9 +406,9 @@ order, or is too coarse to separate the stage-1 transitions from the input slope
 a staircase whose output falls from one step to the next by more than one stage-2 code plus four
 standard errors, and a coefficient outside 1 to 4095.
 
-In verification the staircase is applied to the model at the corner and seed of each run, and the
-transistor rows use the coefficient that it returns. The pins of the macro carry data_out only.
-A production capture of D1 and D2 needs its own access to the two codes.
+In verification the staircase (487 steps from -0.95 to +0.95 FS, 16 conversions kept a step) is
+applied to the model at the corner and seed of each run, and the transistor rows use the
+coefficient that it returns.
 
 Plots
 -----
@@ -431,3 +433,7 @@ Plots
 .. figure:: residue_layout.png
 
    Layout of the residue stage.
+
+.. figure:: control_layout.png
+
+   The conversion control after the kit's stock OpenROAD flow (sky130hd).

@@ -189,24 +189,25 @@ proc blocks::write_noise {folder} {
     set cres1 [blocks::count_units $residue residue {^\s*xcr1ap[0-9]+\s}]
     set caz [blocks::count_units $::env(SIGNOFF_NETLIST) ringamp {^\s*xcaz[0-9]+\s}]
     set body "
-.include spice/residue.spice
-
+[blocks::biased_residue]
 vsupply vdda 0 {vdd}
 vrp vrefp 0 1.3
 vrn vrefn 0 0.5
 vcm0 vcm 0 0.9
 vhigh high 0 {vdd}
 
-* residue stage in amplify, its DC point held by noiseless resistors across the stage
+* residue stage in amplify, its DC point held by noiseless resistors across the stage; the
+* auto-zero removes noise below about 1/(2 pi 0.8 us), so the output noise is taken from 200 kHz
 vsum sum 0 0.9 ac 1
 xc1p t1p sum vrefp vrefn vcm 0 high 0 high high high high high high high 0 0 0 0 0 0 high high high
 + high high high 0 0 0 0 0 0 vdda 0 cdac1
 xc1n t1n sum vrefp vrefn vcm 0 high 0 high high high high high high high 0 0 0 0 0 0 high high high
 + high high high 0 0 0 0 0 0 vdda 0 cdac1
-xres t1p t1n outp outn t2p t2n vcm vdda 0 0 high high 0 high 0 0 high 0 high 0 high 0 high 0 high
-+ high 0 high 0 high 0 residue
-rbiasp outp t1p 1e12 noisy=0
-rbiasn outn t1n 1e12 noisy=0
+* az off, en and amp on, C_RES2 on the summing nodes, C_RES1 set a on the top plates, set b in reset
+xres t1p t1n outp outn t2p t2n vcm vdda 0 0 high high 0 high 0 0 high 0 high 0 high high 0 0 high
++ 0 high 0 high high 0 residue_biased
+rbiasp outp t1p 1e9 noisy=0
+rbiasn outn t1n 1e9 noisy=0
 xc2p t2p outp vrefp vrefn vcm high 0 high 0 high high high high high high 0 0 0 0 0 0 0 0 0 0 0 0
 + high high high high high high vdda 0 cdac2
 xc2n t2n outn vrefp vrefn vcm high 0 high 0 high high high high high high 0 0 0 0 0 0 0 0 0 0 0 0
@@ -229,16 +230,12 @@ xswr1 share r1 high 0 vdda 0 tgate
 xswaz share az high 0 vdda 0 tgate
 [blocks::units caz az $caz]
 
-* comparators at their decision point: clock high, both inputs at vcm
-vk1 k1in 0 0.9 ac 1
-xk1 k1in vcm high k1p k1n vdda 0 strongarm1
-vk2 k2in 0 0.9 ac 1
-xk2 k2in vcm high k2p k2n vdda 0 strongarm2
-
 .control
 set num_threads=1
 op
-noise v(outp,outn) vsum dec 10 1k 100g
+let out_common = (v(outp) + v(outn))/2
+echo \"out_common_v = \$&out_common\"
+noise v(outp,outn) vsum dec 10 200k 100g
 setplot noise2
 let noise_ring_amplifier_v = onoise_total
 echo \"noise_ring_amplifier_v = \$&noise_ring_amplifier_v\"
@@ -262,24 +259,88 @@ noise v(az) vshare dec 10 1k 100g
 setplot noise10
 let noise_caz_v = onoise_total
 echo \"noise_caz_v = \$&noise_caz_v\"
-setplot const
-* comparators: the integration nodes at the balanced point, input-referred density integrated up
-* to 1 GHz, about the bandwidth of a decision that integrates for half a nanosecond
-noise v(xk1.dp,xk1.dn) vk1 dec 10 1k 1g
-setplot noise12
-let noise_comparator1_v = inoise_total
-echo \"noise_comparator1_v = \$&noise_comparator1_v\"
-setplot const
-noise v(xk2.dp,xk2.dn) vk2 dec 10 1k 1g
-setplot noise14
-let noise_comparator2_v = inoise_total
-echo \"noise_comparator2_v = \$&noise_comparator2_v\"
 .endc
 .end
 "
     set deck [file join $folder noise.sp]
     decks::write $deck [decks::assemble "noise of the named terms" $body]
     return $deck
+}
+
+# Comparators at their decision point, clock high and both inputs at vcm, with the kit's mismatch
+# switched off for this deck alone: with mismatch the DC point of a StrongARM latches, and its
+# input-referred noise would read the collapsed gain of a decided latch. Noise is taken between
+# the integration nodes, input-referred, and integrated up to 1 GHz, about the bandwidth of a
+# decision that integrates for half a nanosecond.
+proc blocks::write_comparators {folder} {
+    set body "
+.param MC_MM_SWITCH=0
+vsupply vdda 0 {vdd}
+vhigh high 0 {vdd}
+vcm vcm 0 0.9
+vk1 k1in vcm 0 ac 1
+xk1 k1in vcm high k1p k1n vdda 0 strongarm1
+vk2 k2in vcm 0 ac 1
+xk2 k2in vcm high k2p k2n vdda 0 strongarm2
+
+.control
+set num_threads=1
+op
+let balance1 = abs(v(xk1.xp) - v(xk1.xn))
+let balance2 = abs(v(xk2.xp) - v(xk2.xn))
+echo \"balance1_v = \$&balance1\"
+echo \"balance2_v = \$&balance2\"
+noise v(xk1.dp,xk1.dn) vk1 dec 10 1k 1g
+setplot noise2
+let noise_comparator1_v = inoise_total
+echo \"noise_comparator1_v = \$&noise_comparator1_v\"
+setplot const
+noise v(xk2.dp,xk2.dn) vk2 dec 10 1k 1g
+setplot noise4
+let noise_comparator2_v = inoise_total
+echo \"noise_comparator2_v = \$&noise_comparator2_v\"
+.endc
+.end
+"
+    set deck [file join $folder comparators.sp]
+    decks::write $deck [decks::assemble "comparator noise at the decision point" $body]
+    return $deck
+}
+
+# text of one subcircuit of a netlist, from its .subckt line to its .ends line
+proc blocks::subcircuit_text {path name} {
+    set text [decks::read_text $path]
+    if {![regexp -nocase -line "^\\s*\\.subckt\\s+$name\\s" $text match]} {
+        error "$path defines no subcircuit $name"
+    }
+    set start [string first $match $text]
+    if {![regexp -nocase -indices -start $start -line {^\s*\.ends\M.*$} $text ends]} {
+        error "subcircuit $name of $path has no .ends"
+    }
+    return [string range $text $start [lindex $ends 1]]
+}
+
+# The residue stage of the noise deck, from its schematic, with a noiseless 1 Gohm path across each
+# C_AZ and each CST: the gates behind them have no DC path in amplify, so ngspice would put them
+# where leakage balances and the outputs at a rail. The extraction's wiring is left out of this
+# estimate.
+proc blocks::biased_residue {} {
+    variable root
+    set ringamp [blocks::subcircuit_text $::env(SIGNOFF_NETLIST) ringamp]
+    if {![regexp -nocase {\mxcaz[0-9]+\s+in\s+gate\s} $ringamp]
+        || ![regexp -nocase {\mxcst[0-9]+\s+first\s+gate2\s} $ringamp]} {
+        error "the ring amplifier has no C_AZ from in to gate or no CST from first to gate2"
+    }
+    regsub -nocase {^(\s*\.subckt\s+)ringamp\M} $ringamp {\1ringamp_biased} ringamp
+    regsub -nocase {\n(\s*\.ends)} $ringamp \
+        "\nrbias_az in gate 1e9 noisy=0\nrbias_st first gate2 1e9 noisy=0\n\\1" ringamp
+    set residue [blocks::subcircuit_text [file join $root spice residue.spice] residue]
+    regsub -nocase {^(\s*\.subckt\s+)residue\M} $residue {\1residue_biased} residue
+    set count [regsub -all -nocase {\mringamp\s*\n} $residue "ringamp_biased\n" residue]
+    if {$count != 2} {
+        error "spice/residue.spice holds $count ring amplifiers, not 2"
+    }
+    return "$ringamp\n\n$residue\n"
 }
 
 # MIM units, each its own instance so that each draws its own mismatch

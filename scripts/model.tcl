@@ -37,7 +37,7 @@ set offset_3sigma 0.006
 
 # block runs, all at once, one thread each
 set decks {}
-foreach block {residue weights noise} {
+foreach block {residue weights noise comparators} {
     set folder [file join $work $block]
     file mkdir $folder
     if {[catch {blocks::write_$block $folder} deck]} {

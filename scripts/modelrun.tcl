@@ -46,7 +46,7 @@ proc modelrun::run {params record options {residue {}}} {
 }
 
 # the model's parameters from this corner's block logs, noise terms as the model takes them
-proc modelrun::figures {residue_log weights_log noise_log} {
+proc modelrun::figures {residue_log weights_log noise_log comparators_log} {
     set figures {}
     foreach name {gain a k1 residue_offset_v stage2_lsb_v} {
         dict set figures $name [measure::log_value $residue_log $name]
@@ -61,11 +61,20 @@ proc modelrun::figures {residue_log weights_log noise_log} {
     dict set figures noise_sampling_v [measure::log_value $noise_log noise_sampling_v]
     dict set figures noise_auto_zero_v [expr {sqrt(2.0) * 136.0 / 128.0
                                               * [measure::log_value $noise_log noise_caz_v]}]
+    # an amplifier whose DC point sits near a rail gives no noise figure
+    if {abs([measure::log_value $noise_log out_common_v] - 0.9) > 0.3} {
+        error "the residue stage of the noise run has its outputs near a rail"
+    }
     dict set figures noise_ring_amplifier_v [measure::log_value $noise_log noise_ring_amplifier_v]
     dict set figures noise_cres2_v [expr {sqrt(2.0) * [measure::log_value $noise_log noise_cres2_v]}]
     dict set figures noise_cres1_v [expr {sqrt(2.0) * [measure::log_value $noise_log noise_cres1_v]}]
-    dict set figures noise_comparator1_v [measure::log_value $noise_log noise_comparator1_v]
-    dict set figures noise_comparator2_v [measure::log_value $noise_log noise_comparator2_v]
+    # a comparator whose DC point is not balanced gives no noise figure
+    foreach stage {1 2} {
+        if {[measure::log_value $comparators_log balance${stage}_v] > 0.01} {
+            error "comparator $stage is not balanced at its decision point"
+        }
+        dict set figures noise_comparator${stage}_v [measure::log_value $comparators_log noise_comparator${stage}_v]
+    }
     return $figures
 }
 

@@ -44,7 +44,7 @@ if {[info exists ::env(SIGNOFF_SEED)] && [string is integer -strict $::env(SIGNO
     set seed [expr {$::env(SIGNOFF_SEED) + 1}]
 }
 set decks {}
-foreach block {residue weights noise} {
+foreach block {residue weights noise comparators} {
     set folder [file join $work $block]
     file mkdir $folder
     if {[catch {blocks::write_$block $folder} deck]} {

@@ -12,34 +12,43 @@ set weights_log ""
 foreach bit {0 1 2 3 4 5} weight {0.325 0.2 0.125 0.075 0.05 0.025} {
     append weights_log "weight${bit}_v = $weight\n"
 }
-set noise_log "noise_sampling_v = 1.9e-4\nnoise_caz_v = 1e-4\nnoise_ring_amplifier_v = 2.8e-4
-noise_cres2_v = 1e-4\nnoise_cres1_v = 1.2e-4\nnoise_comparator1_v = 1.3e-3\nnoise_comparator2_v = 2e-3\n"
+set noise_log "out_common_v = 0.91\nnoise_sampling_v = 1.9e-4\nnoise_caz_v = 1e-4\nnoise_ring_amplifier_v = 2.8e-4
+noise_cres2_v = 1e-4\nnoise_cres1_v = 1.2e-4\n"
+set comparators_log "balance1_v = 0\nbalance2_v = 1e-9\nnoise_comparator1_v = 1.3e-3\nnoise_comparator2_v = 2e-3\n"
 
 test figures-read "block logs give every model parameter" -body {
-    set figures [modelrun::figures $residue_log $weights_log $noise_log]
+    set figures [modelrun::figures $residue_log $weights_log $noise_log $comparators_log]
     list [dict get $figures gain] [dict get $figures weight2_v] [dict size $figures]
 } -result {15.8 0.125 18}
 
 test figures-auto-zero "two C_AZ samples reach the residue with the noise gain 136/128" -body {
-    set figures [modelrun::figures $residue_log $weights_log $noise_log]
+    set figures [modelrun::figures $residue_log $weights_log $noise_log $comparators_log]
     format %.4e [dict get $figures noise_auto_zero_v]
 } -result 1.5026e-04
 
 test figures-cres-pair "a C_RES pair stores the difference of two plates" -body {
-    set figures [modelrun::figures $residue_log $weights_log $noise_log]
+    set figures [modelrun::figures $residue_log $weights_log $noise_log $comparators_log]
     format %.4e [dict get $figures noise_cres1_v]
 } -result 1.6971e-04
 
 test figures-missing "a block log without a figure fails by name" -body {
-    modelrun::figures [string map {"k1 = 1.07" ""} $residue_log] $weights_log $noise_log
+    modelrun::figures [string map {"k1 = 1.07" ""} $residue_log] $weights_log $noise_log $comparators_log
 } -returnCodes error -result {k1 not found in the simulation log}
 
 test figures-garbled "an unreadable figure fails" -body {
-    modelrun::figures $residue_log [string map {0.125 nan} $weights_log] $noise_log
+    modelrun::figures $residue_log [string map {0.125 nan} $weights_log] $noise_log $comparators_log
 } -returnCodes error -result {weight2_v reads 'nan', not a number}
 
+test figures-latched "a comparator latched at its decision point gives no noise figure" -body {
+    modelrun::figures $residue_log $weights_log $noise_log [string map {"balance2_v = 1e-9" "balance2_v = 1.8"} $comparators_log]
+} -returnCodes error -result {comparator 2 is not balanced at its decision point}
+
+test figures-railed "a residue stage at a rail in the noise run gives no noise figure" -body {
+    modelrun::figures $residue_log $weights_log [string map {"out_common_v = 0.91" "out_common_v = 1.84"} $noise_log] $comparators_log
+} -returnCodes error -result {the residue stage of the noise run has its outputs near a rail}
+
 test quiet-terms "quiet turns every noise term off and keeps the rest" -body {
-    set quiet [modelrun::quiet [modelrun::figures $residue_log $weights_log $noise_log]]
+    set quiet [modelrun::quiet [modelrun::figures $residue_log $weights_log $noise_log $comparators_log]]
     list [dict get $quiet noise_sampling_v] [dict get $quiet noise_comparator2_v] [dict get $quiet a]
 } -result {0 0 1.94}
 

@@ -48,9 +48,9 @@ test missing-cell "a cell netlist without the ring amplifier is refused by name"
     run_transfer $no_cells -0.9 0 0.9
 } -match glob -result {1 {transfer: no * units in subcircuit ringamp of *cells.spice*}}
 
-# the ring amplifier's C_AZ units are counted when the decks are written, so this one has them
-set netlist [makeFile ".subckt ringamp in out\nxcaz1 in gate sky130_fd_pr__cap_mim_m3_1 W=3 L=3 m=1\n.ends\n" \
-    ringamp_only.spice [dict get $fake SIGNOFF_DIR]]
+# the ring amplifier's C_AZ and CST are read when the decks are written, so this one has them
+set netlist [makeFile ".subckt ringamp in out\nxcaz1 in gate sky130_fd_pr__cap_mim_m3_1 W=3 L=3 m=1
+xcst1 first gate2 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 m=1\n.ends\n" ringamp_only.spice [dict get $fake SIGNOFF_DIR]]
 set no_kit [dict replace $fake SIGNOFF_NETLIST $netlist]
 
 test missing-kit "a missing kit header fails the block runs" -body {

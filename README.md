@@ -86,12 +86,15 @@ gives the cause and the attempts.
 
 On a fresh machine, from the repository root:
 
-    make         # netlists every cell, compiles the control, draws the residue stage and runs the typical transfer
+    make         # netlists every cell, builds the control and the model, draws the residue stage,
+                 # runs the control through the OpenROAD flow and runs the typical transfer
     make test    # the project's own tests, then `signoff run` on every configuration in signoff/
 
 The project needs `signoff`, the sign-off command installed on the machine, together with ngspice,
-xschem, Magic, Netgen, KLayout, Icarus Verilog and tclsh with tcllib, and the SKY130 PDK under
-`$PDK_ROOT`. `.ci/run` installs the Debian packages that the image may lack, runs `make test` and
+xschem, Magic, Netgen, KLayout, Icarus Verilog, Verilator, Yosys, OpenROAD with
+OpenROAD-flow-scripts under `$FLOW_HOME`, and tclsh with tcllib, and the SKY130 PDK under
+`$PDK_ROOT`. `make plots` also needs gnuplot, which it installs from the Debian package
+gnuplot-nox when it is missing. `.ci/run` installs the Debian packages that the image may lack, runs `make test` and
 prints signoff/pending and the count of the project's own tests. Only a last line of
 `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failed item
 stands in `signoff/pending`, which lists each unmet row with its figure and each part that is not
@@ -105,15 +108,20 @@ built yet.
 | spice/ | residue.spice and adc.spice, the levels above the leaves |
 | layout/ | Magic Tcl that draws the residue stage and its ring amplifier |
 | rtl/ | control.sv and its d_cosim wrapper |
+| model/ | the real-number model of the analog part (adc_analog.sv) and its testbench for Verilator |
+| flow/ | the OpenROAD flow of the control: config.mk, constraint.sdc and run.tcl |
 | benches/ | ngspice decks of the block benches |
-| scripts/ | Tcl: transfer and phase benches, deck assembly, measurements, sweep pages; the layout plot |
+| scripts/ | Tcl: transfer, phase, model, logic and reset benches, block runs, spectrum, G trim, deck assembly, measurements, sweep pages and plots |
 | signoff/ | configurations, the locked limits (copied unchanged) and the pending list |
 | sweeps/ | configurations of the runs outside CI: crossed corners and the common-mode record |
 | tests/ | the project's own tests; inputs written here are in tests/cases/, planted faults in tests/faults/ |
-| doc/ | design review, design failure notes, the mismatch, crossed-corner and common-mode pages |
+| doc/ | datasheet, design review, design failure notes, the mismatch, crossed-corner and common-mode pages, plots |
 
-Other make targets are `make netlists`, `make rtl`, `make layout` (build/layout/residue.gds),
-`make layout-plot` (doc/residue_layout.png), `make transfer-tt`, `make cosim-smoke` and
-`make test-recombination`. Outside CI, `make mismatch`, `make crossed` and `make cm-drift` write
+Other make targets are `make netlists`, `make rtl`, `make model` (build/model/model_tb),
+`make layout` (build/layout/residue.gds), `make flow` (build/flow), `make layout-plot`
+(doc/residue_layout.png), `make doc/control_layout.png`, `make plots` (doc/plots/ from the runs
+that `make test` leaves in build/signoff), `make transfer-tt`, `make cosim-smoke` and
+`make test-recombination`. The production trim is `tclsh scripts/trim.tcl CAPTURE -out FILE`
+(doc/datasheet.rst, Gain trim). Outside CI, `make mismatch`, `make crossed` and `make cm-drift` write
 their pages under doc/, and `make dead-zone-check` runs the residue bench with both dead zones
 shorted on a patched copy.

@@ -6,8 +6,10 @@ namespace eval blocks {
     variable boltzmann 1.380649e-23
 }
 
-# the residue bench netlist without its solver pacing: the coefficient runs read only the
-# sampling instants, never the settling windows
+# The residue bench netlist without its solver pacing, at the default relative tolerance and a
+# 5 ns print step: the coefficient runs read only the settled sampling instants, never the settling
+# windows. Against the bench's own settings this moved a by 0.01 %, k1 by 0.15 % and G by 0.003 %
+# at tt, and took 124 s of CPU in place of 210 s, each run beside two others.
 proc blocks::residue_netlist {} {
     variable root
     set source [decks::read_text [file join $root benches residue.sp]]
@@ -19,7 +21,11 @@ proc blocks::residue_netlist {} {
     if {[string first "pace_from=190n" $netlist] < 0} {
         error "benches/residue.sp no longer sets pace_from=190n"
     }
-    return [string map {pace_from=190n pace_from=10u} $netlist]
+    if {[string first ".option reltol=1e-4 method=gear" $netlist] < 0} {
+        error "benches/residue.sp no longer sets .option reltol=1e-4 method=gear"
+    }
+    return [string map {pace_from=190n pace_from=10u ".option reltol=1e-4 method=gear" ".option method=gear"} \
+        $netlist]
 }
 
 # G, a, k1, output offset and stage-2 step from the four conversions of the residue bench
@@ -28,7 +34,7 @@ proc blocks::write_residue {folder} {
 .control
 set num_threads=1
 save v(outp) v(outn) v(vinp) v(vinn) v(vrefp) v(vrefn)
-tran 2n 3.91u
+tran 5n 3.91u
 let tick = 31.25n
 let points = length(time)
 let vd = v(outp) - v(outn)

@@ -16,4 +16,5 @@ The deck now samples for 230 ns, as the converter does, holds each bit for 50 ns
 float, so the charge alone sets each final value. At ss seed 2 the six weights now lie within
 0.03 % of the 13 : 8 : 5 : 3 : 2 : 1 ratio, and the model on that seed's block runs reads 76.95 dB
 with every term on and 86.31 dB with none (model bench steps run by hand on the logs of that
-seed).
+seed). Those SNDR figures came before the ring-amplifier noise estimate was corrected (DC points
+of the noise estimates), which lowered the SNDR with every term on to 66.7 to 68.6 dB.

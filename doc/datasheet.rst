@@ -212,7 +212,7 @@ Results
 -------
 
 Every result comes from ``signoff run signoff/rigshape.toml`` and ``signoff run
-signoff/residue.toml`` on revision FIGURE, each row against the specification's limit. The run
+signoff/residue.toml`` in the clean-clone CI run of revision 8984690, each row against the specification's limit. The run
 column names the bench and the configuration that holds the row. Model means the real-number
 model in Verilator, whose parameters come from block runs at the same corner and seed. Extracted
 means that the residue stage is the extracted netlist of its layout, while the CDACs, comparators
@@ -232,127 +232,127 @@ same corner and seed.
      - Run
    * - Residue settling, 200 ns into amplify
      - at most 2 mV
-     - FIGURE
+     - 0.28 to 0.62 mV
      - extracted
      - tt, ss, ff, 3 seeds
      - residue bench, rigshape
    * - Residue settling, drawn stage
      - at most 2 mV
-     - FIGURE
+     - 0.38 to 0.46 mV
      - extracted
      - tt, ss, ff
      - residue bench, residue
    * - Differential ringing, last 25 ns of amplify
      - at most 1 mV peak-to-peak
-     - FIGURE
+     - 0.0027 to 0.36 mV
      - extracted
      - tt, ss, ff, 3 seeds
      - residue bench, rigshape
    * - Common-mode ringing, last 25 ns of amplify
      - at most 2 mV peak-to-peak
-     - FIGURE
+     - 0.0082 to 0.4 mV
      - extracted
      - tt, ss, ff, 3 seeds
      - residue bench, rigshape
    * - Error-feedback coefficient a
      - 1.9198 to 1.9782
-     - FIGURE
+     - 1.9380 to 1.9417
      - extracted
      - tt, ss, ff, 3 seeds
      - residue bench, rigshape
    * - Start-up after a slow supply ramp
      - at most 2 mV
-     - FIGURE
+     - 0.10 to 0.25 mV
      - extracted
      - tt, ss, ff
      - startup bench, rigshape
    * - Typical transfer, monotonic steps
      - 0 non-monotonic steps
-     - FIGURE
+     - 0
      - extracted
      - tt
      - transfer_tt, rigshape
    * - Typical transfer, end-point linearity
      - at most 1.5 LSB
-     - FIGURE
+     - 0.27 LSB
      - extracted
      - tt
      - transfer_tt, rigshape
    * - Transfer at every corner, middle level
      - at most 2 LSB
-     - FIGURE
+     - 0.016 to 0.352 LSB
      - extracted
      - tt, ss, ff, 2 seeds
      - transfer, rigshape
    * - Analog power
      - at most 120 uW
-     - FIGURE
+     - 44.1 uW
      - extracted
      - tt
      - transfer_tt, rigshape
    * - Analog power, stretch
      - at most 70 uW
-     - FIGURE
+     - 44.1 uW
      - extracted
      - tt
      - transfer_tt, rigshape
    * - Model agreement
      - at most 1 LSB
-     - FIGURE
+     - 0.35 LSB
      - model and extracted
      - tt
      - transfer_tt, rigshape
    * - SNDR, -1 dBFS tone, 62.5 kHz
      - at least 64 dB
-     - FIGURE
+     - 66.7 to 68.6 dB
      - model
      - tt, ss, ff, 3 seeds
      - model bench, rigshape
    * - SNDR, stretch
      - at least 72 dB
-     - FIGURE
+     - 66.7 to 68.6 dB (missed)
      - model
      - tt, ss, ff, 3 seeds
      - model bench, rigshape
    * - Logic bench failures
      - 0
-     - FIGURE
+     - 0
      - RTL and model
      - tt
      - logic, rigshape
    * - Unknown outputs after reset
      - 0
-     - FIGURE
+     - 0
      - RTL
      - tt
      - reset, rigshape
    * - Routing violations of the control
      - 0
-     - FIGURE
+     - 0
      - routed control
      - one routing
      - flow, rigshape
    * - Setup slack, slow corner
      - at least 0 ns
-     - FIGURE
+     - 2.346
      - routed control
      - slow, 5 % derate
      - flow, rigshape
    * - Hold slack, slow corner
      - at least 0 ns
-     - FIGURE
+     - 0.293
      - routed control
      - slow, 5 % derate
      - flow, rigshape
    * - Setup slack, fast corner
      - at least 0 ns
-     - FIGURE
+     - 6.488
      - routed control
      - fast, 5 % derate
      - flow, rigshape
    * - Hold slack, fast corner
      - at least 0 ns
-     - FIGURE
+     - 0.100
      - routed control
      - fast, 5 % derate
      - flow, rigshape
@@ -366,7 +366,13 @@ release.
 
 ngspice has no periodic noise analysis and its devices are silent in transient. The noise terms
 of the model are therefore estimates from .noise analyses of the blocks, and the SNDR rows are
-estimates as well.
+estimates as well. In the same run the largest in-band terms at -1 dBFS were the ring amplifiers
+(2.6e-08 to 4.7e-08 V^2, mostly flicker noise of their first inverters) and the CDAC1 sampling network
+(1.2e-09 to 6.0e-09 V^2). The frozen auto-zero noise of C_AZ (-1.2e-09 to 3.9e-09 V^2) and the other terms lay
+within the resolution of one record, a few 1e-9 V^2. With every noise term
+off the model reads 78.8 to 85.5 dB. No stage-2 top or bottom code occurred at +-0.9 FS or in the
+-1 dBFS record with 3 sigma stage-1 comparator offsets. The trim picked gain_coefficient 854 to 865
+over the corners and seeds.
 
 The residue bench was also run at the crossings of process, supply, temperature and passives that
 the operating ranges allow. Two fast crossings miss the settling row on the extracted stage, ff at
@@ -376,12 +382,12 @@ cause are given in Crossed corners and Dead zone at crossed corners.
 Power and area
 --------------
 
-The analog power is FIGURE uW at tt and 1 MS/s. It contains vdda and the charge drawn from the
+The analog power is 44.1 uW at tt and 1 MS/s. It contains vdda and the charge drawn from the
 three references, averaged over whole conversions. The power of the control logic on vddd is not
 reported.
 
 Only the residue stage is drawn. It contains both ring amplifiers with their C_AZ, C_F, C_RES2,
-both C_RES1 sets, the common-mode feedback and their switches, and covers FIGURE um2. The area of
+both C_RES1 sets, the common-mode feedback and their switches, and covers 22,788 um2 (residue.area_um2 in the same run). The area of
 the whole macro is not known until the other blocks are drawn.
 
 Gain trim
@@ -412,6 +418,10 @@ coefficient that it returns.
 
 Plots
 -----
+
+The plots were made by ``make plots`` (scripts/plots.tcl) from the run folders of the CI run named
+under Results. The settling waveform comes from a fresh run of the residue deck of that run at the
+corner with the largest settling error.
 
 .. figure:: plots/model_spectrum.png
 

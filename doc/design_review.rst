@@ -65,8 +65,10 @@ First review
      - medium
      - The budget is kept in mV against the +-665 mV span, and auto-zero removes most of the
        ring-amplifier offset, leaving 94 mV of margin.
-     - transfer runs at +-0.9 FS (stage-2 code range rows). The model's overload count at
-       -1 dBFS with 3 sigma offsets waits for the model (signoff/pending, model).
+     - transfer runs at +-0.9 FS (stage-2 code range rows), and the model bench's
+       overload_count: no stage-2 top or bottom code in 256 conversions at +-0.9 FS and in the
+       16384-conversion -1 dBFS record, with stage-1 comparator offsets of +6 and -6 mV (3 sigma),
+       at tt, ss and ff with three seeds each (0 in the CI run of revision 8984690).
    * - R7
      - data_out and its stated unit differed by a factor of 16, and the formula dropped four
        fraction bits of the shaped stage-2 term.
@@ -108,8 +110,10 @@ Second set of cases
        20 fF C_AZ alone gives 1.06e-7 V^2 in band, more than the whole 64 dB budget.
      - high
      - C_AZ is sized from its noise as well as from the gate ratio: 24 units a side, about
-       5e-9 V^2 in band at 85 C and cap_low. The model will carry it as a named term.
-     - the model's noise terms (signoff/pending, model).
+       5e-9 V^2 in band at 85 C and cap_low. The model carries it as a named term.
+     - model bench: inband_auto_zero_v2 at tt, ss and ff with three seeds each, -1.2e-09 to 3.9e-09 V^2 in
+       the CI run of revision 8984690 (.noise estimate of the C_AZ sampling network, two samples
+       referred to the residue with 136/128), beside the sndr row.
    * - S3
      - The start-up figure compares the second amplify phase with its own end, so an amplifier
        that never starts, or sits at a rail, reads 0 mV and passes.
@@ -202,7 +206,16 @@ is outside CI name the make target that repeats it.
        at the residue bench of the drawn stage, and the transfer benches take G from a one-period
        run. The swdrv cut would remove 10 of 516 devices and was not taken. The clean-clone
        ``.ci/run`` of revision 739881e took 2967 s, and that of revision 77a7f70, with the
-       phase-line screens, 3660 s (doc/failures/level_time.rst).
+       phase-line screens, 3660 s (doc/failures/level_time.rst). With the model, the logic
+       benches, the flow and two more faults, revision 8984690 took 5706 s in ``make test``, 1679 s
+       of it in the faults check of signoff/rigshape.toml after every bench had ended, most of
+       that in the nine model runs of the MSB fault, which signoff ran two at a time. Revision
+       4c18539 moved the coefficient run of the model and transfer benches to the default
+       tolerance and a 5 ns print step, which cut its CPU time by about 40 %. Its clean-clone ``.ci/run`` took 5479 s in ``make test`` and
+       met every row that ran, but the residue bench at ff seed 3 and the three runs of the
+       layout fault passed the default 30-minute time-out under the load of the whole run (19 and
+       18 minutes in the run of 8984690). The residue and start-up benches now allow 60 minutes a
+       run, which has not been through a whole ``.ci/run`` yet.
      - the README's CI wall time.
    * - N6
      - Over 30 seeds a spread with a sigma of 0.0091 at ss against 0.0038 at tt, and a and k1
@@ -269,6 +282,33 @@ is outside CI name the make target that repeats it.
        of layout/residue.tcl. The coefficient falls by 2 to 3 %, below the lower limit.
      - faults check of signoff/residue.toml: row coefficient_a_drawn on the extracted stage at
        tt, ss and ff.
+   * - N3
+     - A C_RES1 alternation on the wrong period changes the decisions, but every data_out is still
+       the exact recombination of those decisions, so a bench that checks only the words passes.
+     - medium
+     - The logic bench checks all 53 phase lines and data_valid on both clock edges against a
+       schedule written apart from control.sv, beside every word. Kept as a planted fault
+       (tests/faults/cres1_alternation.patch): each C_RES1 set takes the error in the period in
+       which it is on the top plates. With it applied the bench reads phase_failures = 2600 and
+       word_failures = 0.
+     - faults check of signoff/rigshape.toml: row logic_bench.
+   * - N4
+     - A four-conversion average of the transistor output keeps up to 0.42 LSB of shaped stage-2
+       error, so two exact models could disagree by 0.83 LSB.
+     - medium
+     - The model's level is the mean of 256 conversions after the first eight, transfer_tt prints
+       the bound (model_error_bound_lsb, 0.42 LSB) beside model_error_lsb, and the model replays
+       the transistor's decisions and fed-back errors to compare the residue-stage output of the
+       same conversions.
+     - model_agreement row: 0.35 LSB LSB, residue_difference_mv 2.3, in the CI run of revision
+       8984690.
+   * - F2
+     - A schematic slip in an undrawn cell that only the model sees: the CDAC1 MSB drawn with 51
+       units in place of 52.
+     - medium
+     - Kept as a planted fault (tests/faults/msb_unit_short.patch). The model's weight of bit 0
+       falls from 0.3250 to 0.3215 V and its SNDR to 46.5 to 46.9 dB.
+     - faults check of signoff/rigshape.toml: row sndr at tt, ss and ff with three seeds each.
    * - F1
      - A schematic slip in a cell that stays undrawn: the precharge device of latch node xn in
        the stage-1 StrongARM drawn with its drain on dp, the drain of the input pair, so xn

@@ -43,15 +43,14 @@ device count of the swdrv bank, which is not changed in this cut.
 Bench times in CI
 -----------------
 
-Wall time of each run in the clean-clone CI run of revision 77a7f70 (``.ci/run``, 3660 s in all on 8
-cores), from the time each deck was written to the last write of its log in
-build/signoff/NAME/spec. Both configurations ran side by side, so up to about 40 simulations shared
-the 8 cores and every run here is slower than alone. The spec check of signoff/rigshape.toml took
-3594 s, and the spec and faults checks of signoff/residue.toml 786 s and 1511 s. The same benches
-took 10 to 30 % longer than in the CI run of revision 739881e (2967 s in all), whose stage had no
-screens between its phase lines. Run outside CI beside other simulations, the residue bench at tt
-took 412 s before the screens and 458 s after; how much of the rise comes from the redrawn stage
-and how much from the load on the machine was not separated.
+Wall time of each run in the clean-clone CI run of revision 8984690 (``.ci/run``, 5706 s in all on
+8 cores), from the time each deck or command log was written to the last write in its folder
+under build/signoff/NAME/spec (the faults under build/signoff/NAME/faults). Both configurations
+ran side by side. signoff ran eight runs at a time in each configuration, and a transfer run
+starts three to five simulations of its own, so the load stood at about 21 for the first hour and
+every run here is slower than alone. The spec check of signoff/rigshape.toml took 3984 s and its
+faults check 1679 s. The faults start only when every bench has ended, and signoff runs each fault
+two runs at a time, so the nine model runs of the MSB fault took 1674 s on an idle machine.
 
 .. list-table::
    :header-rows: 1
@@ -63,50 +62,86 @@ and how much from the load on the machine was not separated.
      - First start to last end (s)
    * - rigshape, residue
      - 9
-     - 1511
-     - 875
-     - 2266
+     - 1121
+     - 764
+     - 1816
    * - rigshape, startup
      - 3
-     - 882
-     - 796
-     - 909
+     - 583
+     - 558
+     - 590
+   * - rigshape, transfer_tt (block runs, trim, 5 levels, model levels)
+     - 1
+     - 1975
+     - 1975
+     - 1975
+   * - rigshape, transfer (3 corners, 2 seeds, block runs, trim, 3 levels each)
+     - 6
+     - 2188
+     - 2104
+     - 2727
+   * - rigshape, model (block runs, trim, 16 model records)
+     - 9
+     - 937
+     - 592
+     - 1958
+   * - rigshape, logic (Verilator build and run)
+     - 1
+     - 92
+     - 92
+     - 92
+   * - rigshape, reset
+     - 1
+     - 1
+     - 1
+     - 1
+   * - rigshape, flow (OpenROAD, 2 cores)
+     - 1
+     - 426
+     - 426
+     - 426
    * - rigshape, comparator
      - 3
-     - 277
-     - 235
-     - 705
+     - 73
+     - 64
+     - 76
    * - rigshape, cdac
      - 3
-     - 530
-     - 518
-     - 566
+     - 295
+     - 293
+     - 313
    * - rigshape, phases
      - 2
-     - 488
-     - 467
-     - 515
-   * - rigshape, transfer_tt (5 levels and the gain run)
-     - 6
-     - 1912
-     - 1605
-     - 2095
-   * - rigshape, transfer (3 corners, 2 seeds, 3 levels and the gain run each)
-     - 24
-     - 1920
-     - 1368
-     - 2791
+     - 307
+     - 270
+     - 463
+   * - rigshape, fault msb_unit_short (model)
+     - 9
+     - 390
+     - 337
+     - 1674
+   * - rigshape, fault cres1_alternation (logic)
+     - 1
+     - 86
+     - 86
+     - 86
+   * - rigshape, fault precharge_on_wrong_node (comparator)
+     - 3
+     - 63
+     - 61
+     - 121
    * - residue, residue (spec check)
      - 3
-     - 782
-     - 765
-     - 782
+     - 714
+     - 704
+     - 714
 
-The residue bench is the costliest block bench now: the step of at most 50 ps over its settling
-windows and the extracted stage cost about five times the schematic run of the landed design. The
-levers taken were the two configurations side by side, the faults aimed at short benches (the
-comparator bench for the StrongARM fault, the residue bench of the drawn stage for the layout
-fault) and a gain run of one period inside the transfer benches. The swdrv bank holds 212 of the
-516 MOSFETs of the macro, but only five of its 53 lines (cmp1_clk, cmp2_clk, cs2, cs1a, cs1b) could
-drop an inverter, 10 devices in all, so that lever was not taken. CI ran 61.0 minutes, inside the
-75 minutes allowed at this stage.
+The levers taken at this stage were the faults aimed at the shortest bench that shows them, block
+runs inside the command benches that simulate only the periods they need, and, in revision
+4c18539, the coefficient run at the default tolerance and a 5 ns print step (124 s of CPU in place
+of 210 s at tt, each beside two other runs). CI ran 95.1 minutes on revision 8984690, inside the
+100 minutes allowed at this stage. The clean-clone run of revision 4c18539 took 5479 s in ``make test``
+(91.3 minutes in all), but the residue bench at ff seed 3 and the three runs of the planted layout
+fault passed the default 30-minute time-out under its load, so both configurations ended SIGNOFF
+FAIL. The residue and start-up benches now allow 60 minutes a run, which has not been through a
+whole ``.ci/run`` yet.

@@ -168,14 +168,9 @@ proc blocks::gate {name points} {
 
 # count of MIM instances in one subcircuit of a netlist whose names match a pattern
 proc blocks::count_units {path subcircuit pattern} {
-    set inside 0
     set count 0
-    foreach line [split [decks::read_text $path] \n] {
-        if {[regexp -nocase "^\\s*\\.subckt\\s+$subcircuit\\s" $line]} {
-            set inside 1
-        } elseif {$inside && [regexp -nocase {^\s*\.ends} $line]} {
-            break
-        } elseif {$inside && [regexp -nocase $pattern $line] && [string match -nocase *cap_mim_m3_1* $line]} {
+    foreach line [split [blocks::subcircuit_text $path $subcircuit] \n] {
+        if {[regexp -nocase $pattern $line] && [string match -nocase *cap_mim_m3_1* $line]} {
             incr count
         }
     }
@@ -313,11 +308,12 @@ echo \"noise_comparator2_v = \$&noise_comparator2_v\"
     return $deck
 }
 
-# text of one subcircuit of a netlist, from its .subckt line to its .ends line
+# text of one subcircuit of a netlist, from its .subckt line to its .ends line, or nothing when
+# the netlist does not define it
 proc blocks::subcircuit_text {path name} {
     set text [decks::read_text $path]
     if {![regexp -nocase -line "^\\s*\\.subckt\\s+$name\\s" $text match]} {
-        error "$path defines no subcircuit $name"
+        return ""
     }
     set start [string first $match $text]
     if {![regexp -nocase -indices -start $start -line {^\s*\.ends\M.*$} $text ends]} {
@@ -332,7 +328,12 @@ proc blocks::subcircuit_text {path name} {
 # estimate.
 proc blocks::biased_residue {} {
     variable root
-    set ringamp [blocks::subcircuit_text $::env(SIGNOFF_NETLIST) ringamp]
+    foreach {part path} [list ringamp $::env(SIGNOFF_NETLIST) residue [file join $root spice residue.spice]] {
+        set $part [blocks::subcircuit_text $path $part]
+        if {[set $part] eq ""} {
+            error "$path defines no subcircuit $part"
+        }
+    }
     if {![regexp -nocase {\mxcaz[0-9]+\s+in\s+gate\s} $ringamp]
         || ![regexp -nocase {\mxcst[0-9]+\s+first\s+gate2\s} $ringamp]} {
         error "the ring amplifier has no C_AZ from in to gate or no CST from first to gate2"
@@ -340,13 +341,34 @@ proc blocks::biased_residue {} {
     regsub -nocase {^(\s*\.subckt\s+)ringamp\M} $ringamp {\1ringamp_biased} ringamp
     regsub -nocase {\n(\s*\.ends)} $ringamp \
         "\nrbias_az in gate 1e9 noisy=0\nrbias_st first gate2 1e9 noisy=0\n\\1" ringamp
-    set residue [blocks::subcircuit_text [file join $root spice residue.spice] residue]
     regsub -nocase {^(\s*\.subckt\s+)residue\M} $residue {\1residue_biased} residue
     set count [regsub -all -nocase {\mringamp\s*\n} $residue "ringamp_biased\n" residue]
     if {$count != 2} {
         error "spice/residue.spice holds $count ring amplifiers, not 2"
     }
     return "$ringamp\n\n$residue\n"
+}
+
+# the model's block runs of this corner and seed, all at once on one thread each; returns the decks
+# in the order that modelrun::figures takes their logs
+proc blocks::run {work} {
+    set runs {}
+    foreach block {residue weights noise comparators} {
+        set folder [file join $work $block]
+        file mkdir $folder
+        set deck [blocks::write_$block $folder]
+        lappend runs $deck [decks::start $deck]
+    }
+    set failures {}
+    foreach {deck channel} $runs {
+        if {[catch {decks::finish $channel $deck} message]} {
+            lappend failures $message
+        }
+    }
+    if {[llength $failures] > 0} {
+        error [join $failures \n]
+    }
+    return [dict keys $runs]
 }
 
 # MIM units, each its own instance so that each draws its own mismatch

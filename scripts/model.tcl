@@ -36,30 +36,11 @@ set band_bins [expr {$points * 62500 / 1000000}]
 set offset_3sigma 0.006
 
 # block runs, all at once, one thread each
-set decks {}
-foreach block {residue weights noise comparators} {
-    set folder [file join $work $block]
-    file mkdir $folder
-    if {[catch {blocks::write_$block $folder} deck]} {
-        fail $deck
-    }
-    lappend decks $block $deck [decks::start $deck]
-}
-set failures {}
-foreach {block deck channel} $decks {
-    if {[catch {decks::finish $channel $deck} message]} {
-        lappend failures $message
-    }
-}
-if {[llength $failures] > 0} {
-    fail [join $failures \n]
+if {[catch {blocks::run $work} decks]} {
+    fail $decks
 }
 if {[catch {
-    set logs {}
-    foreach {block deck channel} $decks {
-        lappend logs [decks::read_text [file rootname $deck].log]
-    }
-    set figures [modelrun::figures {*}$logs]
+    set figures [modelrun::figures {*}[lmap deck $decks {decks::read_text [file rootname $deck].log}]]
 } message]} {
     fail "block runs: $message"
 }

@@ -43,28 +43,13 @@ set seed 1
 if {[info exists ::env(SIGNOFF_SEED)] && [string is integer -strict $::env(SIGNOFF_SEED)]} {
     set seed [expr {$::env(SIGNOFF_SEED) + 1}]
 }
-set decks {}
-foreach block {residue weights noise comparators} {
-    set folder [file join $work $block]
-    file mkdir $folder
-    if {[catch {blocks::write_$block $folder} deck]} {
-        fail $deck
-    }
-    lappend decks $deck [decks::start $deck]
-}
-set failures {}
-foreach {deck channel} $decks {
-    if {[catch {decks::finish $channel $deck} message]} {
-        lappend failures $message
-    }
-}
-if {[llength $failures] > 0} {
-    fail [join $failures \n]
+if {[catch {blocks::run $work} decks]} {
+    fail $decks
 }
 set model_folder [file join $work model]
 file mkdir $model_folder
 if {[catch {
-    set logs [lmap {deck channel} $decks {decks::read_text [file rootname $deck].log}]
+    set logs [lmap deck $decks {decks::read_text [file rootname $deck].log}]
     set figures [modelrun::figures {*}$logs]
     set trimmed [trim::run [modelrun::staircase $model_folder $figures $seed]]
 } message]} {

@@ -212,7 +212,7 @@ Results
 -------
 
 Every result comes from ``signoff run signoff/rigshape.toml`` and ``signoff run
-signoff/residue.toml`` in the clean-clone CI run of revision 8984690, each row against the specification's limit. The run
+signoff/residue.toml`` in the clean-clone CI run of revision ed32b39, each row against the specification's limit. The run
 column names the bench and the configuration that holds the row. Model means the real-number
 model in Verilator, whose parameters come from block runs at the same corner and seed. Extracted
 means that the residue stage is the extracted netlist of its layout, while the CDACs, comparators
@@ -280,7 +280,7 @@ same corner and seed.
      - transfer_tt, rigshape
    * - Transfer at every corner, middle level
      - at most 2 LSB
-     - 0.016 to 0.352 LSB
+     - 0.016 to 0.312 LSB
      - extracted
      - tt, ss, ff, 2 seeds
      - transfer, rigshape
@@ -367,11 +367,11 @@ release.
 ngspice has no periodic noise analysis and its devices are silent in transient. The noise terms
 of the model are therefore estimates from .noise analyses of the blocks, and the SNDR rows are
 estimates as well. In the same run the largest in-band terms at -1 dBFS were the ring amplifiers
-(2.6e-08 to 4.7e-08 V^2, mostly flicker noise of their first inverters) and the CDAC1 sampling network
-(1.2e-09 to 6.0e-09 V^2). The frozen auto-zero noise of C_AZ (-1.2e-09 to 3.9e-09 V^2) and the other terms lay
+(2.6e-08 to 4.6e-08 V^2, mostly flicker noise of their first inverters) and the CDAC1 sampling network
+(1.1e-09 to 6.0e-09 V^2). The frozen auto-zero noise of C_AZ (-1.2e-09 to 3.9e-09 V^2) and the other terms lay
 within the resolution of one record, a few 1e-9 V^2. With every noise term
-off the model reads 78.8 to 85.5 dB. No stage-2 top or bottom code occurred at +-0.9 FS or in the
--1 dBFS record with 3 sigma stage-1 comparator offsets. The trim picked gain_coefficient 854 to 865
+off the model reads 78.8 to 85.4 dB. No stage-2 top or bottom code occurred at +-0.9 FS or in the
+-1 dBFS record with 3 sigma stage-1 comparator offsets. The trim picked gain_coefficient 854 to 864
 over the corners and seeds.
 
 The residue bench was also run at the crossings of process, supply, temperature and passives that

@@ -68,7 +68,7 @@ First review
      - transfer runs at +-0.9 FS (stage-2 code range rows), and the model bench's
        overload_count: no stage-2 top or bottom code in 256 conversions at +-0.9 FS and in the
        16384-conversion -1 dBFS record, with stage-1 comparator offsets of +6 and -6 mV (3 sigma),
-       at tt, ss and ff with three seeds each (0 in the CI run of revision 8984690).
+       at tt, ss and ff with three seeds each (0 in the CI run of revision ed32b39).
    * - R7
      - data_out and its stated unit differed by a factor of 16, and the formula dropped four
        fraction bits of the shaped stage-2 term.
@@ -112,7 +112,7 @@ Second set of cases
      - C_AZ is sized from its noise as well as from the gate ratio: 24 units a side, about
        5e-9 V^2 in band at 85 C and cap_low. The model carries it as a named term.
      - model bench: inband_auto_zero_v2 at tt, ss and ff with three seeds each, -1.2e-09 to 3.9e-09 V^2 in
-       the CI run of revision 8984690 (.noise estimate of the C_AZ sampling network, two samples
+       the CI run of revision ed32b39 (.noise estimate of the C_AZ sampling network, two samples
        referred to the residue with 136/128), beside the sndr row.
    * - S3
      - The start-up figure compares the second amplify phase with its own end, so an amplifier
@@ -211,11 +211,14 @@ is outside CI name the make target that repeats it.
        of it in the faults check of signoff/rigshape.toml after every bench had ended, most of
        that in the nine model runs of the MSB fault, which signoff ran two at a time. Revision
        4c18539 moved the coefficient run of the model and transfer benches to the default
-       tolerance and a 5 ns print step, which cut its CPU time by about 40 %. Its clean-clone ``.ci/run`` took 5479 s in ``make test`` and
-       met every row that ran, but the residue bench at ff seed 3 and the three runs of the
-       layout fault passed the default 30-minute time-out under the load of the whole run (19 and
-       18 minutes in the run of 8984690). The residue and start-up benches now allow 60 minutes a
-       run, which has not been through a whole ``.ci/run`` yet.
+       tolerance and a 5 ns print step, which cut its CPU time by about 40 %. Its clean-clone
+       ``.ci/run`` took 5479 s in ``make test`` and met every row that ran, but the residue bench
+       at ff seed 3 and the three runs of the layout fault passed the default 30-minute time-out
+       under the load of the whole run (19 and 18 minutes in the run of 8984690). The residue and
+       start-up benches now allow 60 minutes a run. The clean-clone ``.ci/run`` of revision
+       ed32b39 took 3572 s (59.5 minutes) and ended SIGNOFF PASS in both configurations, with
+       166 passed, 0 failed; its longest residue run took 1306 s and the layout fault's runs
+       1249 to 1314 s.
      - the README's CI wall time.
    * - N6
      - Over 30 seeds a spread with a sigma of 0.0091 at ss against 0.0038 at tt, and a and k1
@@ -300,8 +303,8 @@ is outside CI name the make target that repeats it.
        the bound (model_error_bound_lsb, 0.42 LSB) beside model_error_lsb, and the model replays
        the transistor's decisions and fed-back errors to compare the residue-stage output of the
        same conversions.
-     - model_agreement row: 0.35 LSB LSB, residue_difference_mv 2.3, in the CI run of revision
-       8984690.
+     - model_agreement row: 0.35 LSB, residue_difference_mv 2.3, in the CI run of revision
+       ed32b39.
    * - F2
      - A schematic slip in an undrawn cell that only the model sees: the CDAC1 MSB drawn with 51
        units in place of 52.

@@ -43,14 +43,15 @@ device count of the swdrv bank, which is not changed in this cut.
 Bench times in CI
 -----------------
 
-Wall time of each run in the clean-clone CI run of revision 8984690 (``.ci/run``, 5706 s in all on
+Wall time of each run in the clean-clone CI run of revision ed32b39 (``.ci/run``, 3572 s in all on
 8 cores), from the time each deck or command log was written to the last write in its folder
 under build/signoff/NAME/spec (the faults under build/signoff/NAME/faults). Both configurations
 ran side by side. signoff ran eight runs at a time in each configuration, and a transfer run
-starts three to five simulations of its own, so the load stood at about 21 for the first hour and
-every run here is slower than alone. The spec check of signoff/rigshape.toml took 3984 s and its
-faults check 1679 s. The faults start only when every bench has ended, and signoff runs each fault
-two runs at a time, so the nine model runs of the MSB fault took 1674 s on an idle machine.
+starts three to five simulations of its own; the load average read 21.5 thirty minutes into the
+run, so every run here is slower than alone. The spec check of signoff/rigshape.toml took
+3107 s and its faults check 436 s; the spec check of signoff/residue.toml took 714 s and its
+faults check 1321 s, beside the rigshape benches. The faults of signoff/rigshape.toml start only
+when every bench has ended, and signoff runs each fault two runs at a time.
 
 .. list-table::
    :header-rows: 1
@@ -62,34 +63,34 @@ two runs at a time, so the nine model runs of the MSB fault took 1674 s on an id
      - First start to last end (s)
    * - rigshape, residue
      - 9
-     - 1121
-     - 764
-     - 1816
+     - 1306
+     - 785
+     - 1998
    * - rigshape, startup
      - 3
-     - 583
-     - 558
-     - 590
+     - 740
+     - 714
+     - 749
    * - rigshape, transfer_tt (block runs, trim, 5 levels, model levels)
      - 1
-     - 1975
-     - 1975
-     - 1975
+     - 1689
+     - 1689
+     - 1689
    * - rigshape, transfer (3 corners, 2 seeds, block runs, trim, 3 levels each)
      - 6
-     - 2188
-     - 2104
-     - 2727
+     - 1694
+     - 1591
+     - 2192
    * - rigshape, model (block runs, trim, 16 model records)
      - 9
-     - 937
-     - 592
-     - 1958
+     - 389
+     - 264
+     - 922
    * - rigshape, logic (Verilator build and run)
      - 1
-     - 92
-     - 92
-     - 92
+     - 105
+     - 105
+     - 105
    * - rigshape, reset
      - 1
      - 1
@@ -97,51 +98,59 @@ two runs at a time, so the nine model runs of the MSB fault took 1674 s on an id
      - 1
    * - rigshape, flow (OpenROAD, 2 cores)
      - 1
-     - 426
-     - 426
-     - 426
+     - 419
+     - 419
+     - 419
    * - rigshape, comparator
      - 3
-     - 73
-     - 64
-     - 76
+     - 84
+     - 74
+     - 191
    * - rigshape, cdac
      - 3
-     - 295
-     - 293
-     - 313
+     - 161
+     - 154
+     - 161
    * - rigshape, phases
      - 2
-     - 307
-     - 270
-     - 463
+     - 177
+     - 170
+     - 177
    * - rigshape, fault msb_unit_short (model)
      - 9
-     - 390
-     - 337
-     - 1674
+     - 115
+     - 87
+     - 432
    * - rigshape, fault cres1_alternation (logic)
      - 1
-     - 86
-     - 86
-     - 86
+     - 62
+     - 62
+     - 62
    * - rigshape, fault precharge_on_wrong_node (comparator)
      - 3
-     - 63
-     - 61
-     - 121
+     - 46
+     - 41
+     - 77
    * - residue, residue (spec check)
      - 3
-     - 714
-     - 704
-     - 714
+     - 712
+     - 698
+     - 712
+   * - residue, fault summing_node_beside_output (residue)
+     - 3
+     - 1314
+     - 1286
+     - 1314
 
 The levers taken at this stage were the faults aimed at the shortest bench that shows them, block
 runs inside the command benches that simulate only the periods they need, and, in revision
 4c18539, the coefficient run at the default tolerance and a 5 ns print step (124 s of CPU in place
-of 210 s at tt, each beside two other runs). CI ran 95.1 minutes on revision 8984690, inside the
-100 minutes allowed at this stage. The clean-clone run of revision 4c18539 took 5479 s in ``make test``
-(91.3 minutes in all), but the residue bench at ff seed 3 and the three runs of the planted layout
-fault passed the default 30-minute time-out under its load, so both configurations ended SIGNOFF
-FAIL. The residue and start-up benches now allow 60 minutes a run, which has not been through a
-whole ``.ci/run`` yet.
+of 210 s at tt, each beside two other runs).
+
+Earlier runs: the clean-clone ``.ci/run`` of revision 8984690 took 5706 s (95.1 minutes), 3984 s
+in the rigshape spec check and 1679 s in its faults check, where the nine model runs of the MSB
+fault took 337 s each on average (1674 s from first start to last end). The run of revision
+4c18539 took 5479 s in ``make test`` (91.3 minutes in all), but the residue bench at ff seed 3 and
+the three runs of the planted layout fault passed the default 30-minute time-out under its load,
+so both configurations ended SIGNOFF FAIL. The residue and start-up benches have allowed 60
+minutes a run since revision 79aacd4; in the run of ed32b39 above the longest of them took 1314 s.

@@ -26,27 +26,18 @@ and two alternating C_RES1 sets and fed back, giving NTF = (1 - 1.949 z^-1 + z^-
 
 ## Results
 
-Every figure below comes from the run of `.ci/run` on a clean clone of revision 8984690:
+Every figure below comes from the run of `.ci/run` on a clean clone of revision ed32b39:
 `signoff run signoff/rigshape.toml` and `signoff run signoff/residue.toml` ran side by side and
-both ended SIGNOFF PASS. The project's own tests ended 166 passed, 0 failed. The whole `.ci/run` took 5706 s (95.1 minutes) of
-wall time on 8 cores, almost all of it in `make test`. The residue stage is drawn
-(layout/residue.tcl), and every bench that holds it (residue, startup, both transfer benches and
-the model's coefficient run) simulates its extracted netlist; the CDACs, comparators and drivers
-around it are schematic. "Seeds" are the fixed mismatch seeds of the row. Model figures come from
-the real-number model in Verilator (model/), whose parameters come from block runs of the same
-corner and seed inside the bench. Its noise terms are estimates from .noise. Only a last line of
-`SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` would mean that every failed item
-stands in signoff/pending.
-
-Two changes followed that run. Revision 4c18539 runs the model's coefficient run at the default
-tolerance and a 5 ns print step, which cut its CPU time by about 40 % and moved a, k1 and G by at
-most 0.15 % at tt. Its clean-clone run took 5479 s in `make test` (91.3 minutes in all), and every row that ran
-was met (sndr 66.7 to 68.6 dB, model_agreement 0.35 LSB, the three rigshape faults caught), but
-both configurations ended SIGNOFF FAIL on time-outs: the residue bench at ff seed 3 in
-signoff/rigshape.toml and the three runs of the planted layout fault in signoff/residue.toml had
-not finished after the default 30 minutes under the load of the whole run (they took 19 and 18
-minutes in the run of 8984690). The residue and start-up benches of both configurations now allow
-60 minutes a run; that change has not been through a whole `.ci/run` yet.
+both ended SIGNOFF PASS. The project's own tests ended 166 passed, 0 failed. The whole `.ci/run`
+took 3572 s (59.5 minutes) of wall time on 8 cores, almost all of it in `make test`. The residue
+stage is drawn (layout/residue.tcl), and every bench that holds it (residue, startup, both transfer
+benches and the model's coefficient run) simulates its extracted netlist; the CDACs, comparators
+and drivers around it are schematic. "Seeds" are the fixed mismatch seeds of the row. Model figures
+come from the real-number model in Verilator (model/), whose parameters come from block runs of the
+same corner and seed inside the bench. Its noise terms are estimates from .noise. Only a last line
+of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` would mean that every failed item
+stands in signoff/pending. doc/failures/level_time.rst gives the time of each bench in that run and
+the earlier runs that timed out.
 
 | Row | Limit | Result | Bench, corners, netlist |
 |---|---|---|---|
@@ -57,7 +48,7 @@ minutes in the run of 8984690). The residue and start-up benches of both configu
 | startup | at most 2 mV | 0.10 to 0.25 mV | startup, tt ss ff, extracted |
 | transfer_typical_monotonic | 0 | 0 | transfer_tt, tt, extracted |
 | transfer_typical_linearity | at most 1.5 LSB | 0.27 LSB | transfer_tt, tt, extracted |
-| transfer_corners | at most 2 LSB | 0.016 to 0.352 LSB | transfer, tt ss ff, 2 seeds each, extracted |
+| transfer_corners | at most 2 LSB | 0.016 to 0.312 LSB | transfer, tt ss ff, 2 seeds each, extracted |
 | analog_power | at most 120 uW | 44.1 uW | transfer_tt, tt, extracted |
 | analog_power_stretch | at most 70 uW | 44.1 uW | transfer_tt, tt, extracted |
 | model_agreement | at most 1 LSB | 0.35 LSB | transfer_tt, tt: model against extracted |
@@ -86,19 +77,19 @@ The model at each corner and seed takes G, a, k1, the residue-stage offset and t
 from a four-conversion run of the residue bench, the six stage-1 weights from a deck of both
 CDAC1 halves, and seven noise terms from .noise (doc/failures/noise_operating_point.rst gives the
 DC points). The G trim (scripts/trim.tcl) on the model's DC staircase picked gain_coefficient
-854 to 865, and every transistor row used the value of its own corner and seed. Over the nine model
-runs the largest in-band terms were the ring amplifiers (2.6e-08 to 4.7e-08 V^2, mostly flicker noise of
-their first inverters) and CDAC1 sampling (1.2e-09 to 6.0e-09 V^2). The frozen auto-zero noise of C_AZ
+854 to 864, and every transistor row used the value of its own corner and seed. Over the nine model
+runs the largest in-band terms were the ring amplifiers (2.6e-08 to 4.6e-08 V^2, mostly flicker noise of
+their first inverters) and CDAC1 sampling (1.1e-09 to 6.0e-09 V^2). The frozen auto-zero noise of C_AZ
 read -1.2e-09 to 3.9e-09 V^2, and it and the comparator and C_RES terms lay within the resolution of one
 record, a few 1e-9 V^2. With
-every noise term off the model reads 78.8 to 85.5 dB, so noise sets the SNDR, and the 72 dB stretch row
+every noise term off the model reads 78.8 to 85.4 dB, so noise sets the SNDR, and the 72 dB stretch row
 would need the ring-amplifier noise power cut to about a quarter. No stage-2 top or bottom code was seen at
 +-0.9 FS or in the tone with 3 sigma stage-1 comparator offsets (overload_count 0). In transfer_tt
 the model's levels (means of 256 conversions) lay within 0.35 LSB of the transistor averages, against
 a bound of 0.42 LSB for the shaped stage-2 error that a four-conversion average keeps, and the
 model replaying the transistor's decisions and fed-back errors reproduced the residue-stage output
-within 2.3 mV. The corner transfer benches print the same comparison (0.20 to 1.05 LSB,
-3.2 to 28.0 mV); there the block runs draw their own mismatch from the seed, so the CDAC1
+within 2.3 mV. The corner transfer benches print the same comparison (0.21 to 1.13 LSB,
+3.0 to 29.7 mV); there the block runs draw their own mismatch from the seed, so the CDAC1
 weights of the model are not those of the whole-converter deck, and no row judges it.
 
 The control (rtl/control.sv) routes in sky130hd with 728 cells on 16,000 um2 of core.

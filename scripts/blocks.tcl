@@ -350,13 +350,17 @@ proc blocks::biased_residue {} {
 }
 
 # the model's block runs of this corner and seed, all at once on one thread each; returns the decks
-# in the order that modelrun::figures takes their logs
+# in the order that modelrun::figures takes their logs. Every deck is written before any run
+# starts, so a deck that cannot be written leaves no run behind.
 proc blocks::run {work} {
-    set runs {}
+    set decks {}
     foreach block {residue weights noise comparators} {
         set folder [file join $work $block]
         file mkdir $folder
-        set deck [blocks::write_$block $folder]
+        lappend decks [blocks::write_$block $folder]
+    }
+    set runs {}
+    foreach deck $decks {
         lappend runs $deck [decks::start $deck]
     }
     set failures {}
@@ -368,7 +372,7 @@ proc blocks::run {work} {
     if {[llength $failures] > 0} {
         error [join $failures \n]
     }
-    return [dict keys $runs]
+    return $decks
 }
 
 # MIM units, each its own instance so that each draws its own mismatch

@@ -117,7 +117,7 @@ puts "stage2_code_max = [tcl::mathfunc::max {*}$end_codes]"
 puts "power_uw = [format %.2f [expr {$power_sum / [llength $runs] * 1e6}]]"
 puts "cpu_s = [format %.1f $cpu_worst]"
 
-# the model, noise off, at each level: the mean of 256 conversions after the first six, and the
+# the model, noise off, at each level: the mean of 256 conversions after the first eight, and the
 # replay of the transistor decisions and fed-back errors against the residue-stage output of the
 # same conversions
 set quiet [dict merge [modelrun::quiet $figures] [list seed $seed]]

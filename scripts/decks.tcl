@@ -234,18 +234,48 @@ write [file join $folder level.raw]
     return $deck
 }
 
+# a path as seen from the working directory, which the ngspice runs inherit
+proc decks::relative_path {path} {
+    set target [file split [file normalize $path]]
+    set here [file split [file normalize [pwd]]]
+    set common 0
+    while {$common < [llength $here] && $common < [llength $target]
+           && [lindex $here $common] eq [lindex $target $common]} {
+        incr common
+    }
+    set parts [concat [lrepeat [expr {[llength $here] - $common}] ..] [lrange $target $common end]]
+    if {[llength $parts] == 0} {
+        return .
+    }
+    return [file join {*}$parts]
+}
+
+# a file named to the control in d_cosim: ngspice lowercases the strings of sim_args, so the name
+# is relative to the working directory, and one that still holds an upper-case letter fails here
+# instead of leaving Icarus without its image or its output files
+proc decks::cosim_path {path} {
+    set relative [decks::relative_path $path]
+    if {$relative ne [string tolower $relative]} {
+        error "ngspice lowercases the file names given to d_cosim, and $relative (from [pwd]) holds\
+            upper-case letters; run from a folder whose path to the project's build folder is lower case"
+    }
+    return $relative
+}
+
 # the control in d_cosim under Icarus, its bridges, and the comparator returns
 proc decks::logic {folder coefficient lines} {
     variable root
-    set vvp [file join $root build rtl control_cosim.vvp]
-    if {![file exists $vvp]} {
-        error "$vvp is missing; run make rtl"
+    set image [file join $root build rtl control_cosim.vvp]
+    if {![file exists $image]} {
+        error "$image is missing; run make rtl"
     }
+    set vvp [decks::cosim_path $image]
     set digital {}
     foreach line $lines {
         lappend digital d_$line
     }
-    set conversions [file join $folder conversions.txt]
+    set conversions [decks::cosim_path [file join $folder conversions.txt]]
+    set decisions [decks::cosim_path [file join $folder decisions.txt]]
     # 1 kohm stands for the cell driving each line; a bridge straight into swdrv stalls the step
     set drivers {}
     foreach line $lines {
@@ -254,7 +284,7 @@ proc decks::logic {folder coefficient lines} {
     return "* conversion control and bridges
 .model control_logic d_cosim simulation=\"ivlng\" delay=300p
 + sim_args=\[\"$vvp\" \"+gain_coefficient=$coefficient\" \"+conversions+$conversions\"
-+ \"+decisions+[file join $folder decisions.txt]\"\]
++ \"+decisions+$decisions\"\]
 .model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 .model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=200p t_fall=200p
 ainputs \[clk rst_n cmp1 cmp2\] \[d_clk d_rst_n d_cmp1 d_cmp2\] logic_in

@@ -33,4 +33,42 @@ test subcircuits-missing "a missing netlist fails" -body {
     decks::subcircuits [file join $folder absent.spice]
 } -returnCodes error -match glob -result "*is missing"
 
+# ngspice lowercases the strings of a d_cosim model's sim_args, so a project checked out below a
+# folder with upper-case letters must still hand Icarus names that survive that
+set project [makeDirectory Checkout.Mixed]
+file mkdir [file join $project build rtl] [file join $project build run Level_2] [file join $project build run level_3]
+write_file [file join $project build rtl control_cosim.vvp] "#! vvp image stand-in"
+set saved_root $decks::root
+
+test cosim-lower "the control's image and output files are named relative to the working directory" -body {
+    set decks::root $project
+    set here [pwd]
+    cd $project
+    set text [decks::logic [file join $project build run level_3] 851 {smp1}]
+    cd $here
+    list [regexp {sim_args=\["build/rtl/control_cosim\.vvp" "\+gain_coefficient=851" "\+conversions\+build/run/level_3/conversions\.txt"} $text] \
+        [regexp {"\+decisions\+build/run/level_3/decisions\.txt"} $text] [regexp {Checkout} $text]
+} -cleanup {
+    cd $here
+    set decks::root $saved_root
+} -result {1 1 0}
+
+test cosim-upper "a run folder that keeps an upper-case letter below the working directory fails by name" -body {
+    set decks::root $project
+    set here [pwd]
+    cd $project
+    decks::logic [file join $project build run Level_2] 851 {smp1}
+} -cleanup {
+    cd $here
+    set decks::root $saved_root
+} -returnCodes error -match glob -result "ngspice lowercases the file names given to d_cosim, and build/run/Level_2/conversions.txt*"
+
+test relative-up "a path beside the working directory climbs to the common folder" -body {
+    set here [pwd]
+    cd [file join $project build rtl]
+    decks::relative_path [file join $project build run level_3 conversions.txt]
+} -cleanup {
+    cd $here
+} -result ../run/level_3/conversions.txt
+
 cleanupTests

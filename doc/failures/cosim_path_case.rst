@@ -21,3 +21,5 @@ ngspice runs inherit, so only the project's own folder names reach ngspice, and 
 holds an upper-case letter fails at once with its name (tests/decks.test: cosim-lower,
 cosim-upper, relative-up). ``signoff sim signoff/rigshape.toml phases --corner ss`` from a clone
 under /tmp/RigCase.kJox then read phase_gap_ps 10859, as in the run of revision ed32b39.
+The whole ``.ci/run`` on a clean clone of revision 6938799 under /tmp/rigshape_ci.MwHm ended
+SIGNOFF PASS in both configurations, 169 passed, 0 failed.

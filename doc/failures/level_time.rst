@@ -154,3 +154,10 @@ fault took 337 s each on average (1674 s from first start to last end). The run 
 the three runs of the planted layout fault passed the default 30-minute time-out under its load,
 so both configurations ended SIGNOFF FAIL. The residue and start-up benches have allowed 60
 minutes a run since revision 79aacd4; in the run of ed32b39 above the longest of them took 1314 s.
+
+The clean-clone ``.ci/run`` of revision 6938799, from a temporary folder with upper-case letters
+(doc/failures/cosim_path_case.rst), took 4370 s (72.8 minutes) and ended SIGNOFF PASS in both
+configurations with 169 passed, 0 failed, and the same figures as the run above. Its spec check of
+signoff/rigshape.toml took 3713 s and its faults check 619 s; the faults check of
+signoff/residue.toml took 1678 s, so one residue run of the layout fault came within two minutes
+of the former 30-minute limit.

@@ -159,5 +159,5 @@ The clean-clone ``.ci/run`` of revision 6938799, from a temporary folder with up
 (doc/failures/cosim_path_case.rst), took 4370 s (72.8 minutes) and ended SIGNOFF PASS in both
 configurations with 169 passed, 0 failed, and the same figures as the run above. Its spec check of
 signoff/rigshape.toml took 3713 s and its faults check 619 s; the faults check of
-signoff/residue.toml took 1678 s, so one residue run of the layout fault came within two minutes
-of the former 30-minute limit.
+signoff/residue.toml took 1678 s, and the longest of the layout fault's three residue runs took
+1670 s, 130 s short of the former 30-minute limit.

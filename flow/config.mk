@@ -17,5 +17,6 @@ export HOLD_SLACK_MARGIN = 0.1
 
 export CORE_UTILIZATION = 40
 
-export NUM_CORES = 2
+# signoff counts the flow as one run on one core
+export NUM_CORES = 1
 export OR_SEED = 1

@@ -349,9 +349,9 @@ proc blocks::biased_residue {} {
     return "$ringamp\n\n$residue\n"
 }
 
-# the model's block runs of this corner and seed, all at once on one thread each; returns the decks
-# in the order that modelrun::figures takes their logs. Every deck is written before any run
-# starts, so a deck that cannot be written leaves no run behind.
+# the model's block runs of this corner and seed; returns the decks in the order that
+# modelrun::figures takes their logs. Every deck is written before any run starts, so a deck that
+# cannot be written leaves no run behind.
 proc blocks::run {work} {
     set decks {}
     foreach block {residue weights noise comparators} {
@@ -359,19 +359,7 @@ proc blocks::run {work} {
         file mkdir $folder
         lappend decks [blocks::write_$block $folder]
     }
-    set runs {}
-    foreach deck $decks {
-        lappend runs $deck [decks::start $deck]
-    }
-    set failures {}
-    foreach {deck channel} $runs {
-        if {[catch {decks::finish $channel $deck} message]} {
-            lappend failures $message
-        }
-    }
-    if {[llength $failures] > 0} {
-        error [join $failures \n]
-    }
+    decks::run_each $decks
     return $decks
 }
 

@@ -32,7 +32,7 @@ for {set index 1} {$index <= $conversions} {incr index} {
 set folder [file join $::env(SIGNOFF_DIR) long]
 file mkdir $folder
 set deck [decks::write_level $folder $level 851 [expr {$conversions + 1}] $measures]
-if {[catch {decks::finish [decks::start $deck] $deck} message]} {
+if {[catch {decks::run $deck} message]} {
     fail $message
 }
 

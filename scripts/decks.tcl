@@ -78,48 +78,20 @@ proc decks::write {path text} {
     close $handle
 }
 
-# ngspice in the background, one thread; closing the channel waits for it. The channel is
-# opened for writing because both output streams go to the log.
-proc decks::start {deck} {
-    set folder [file dirname $deck]
-    set log [file join $folder [file rootname [file tail $deck]].log]
-    return [open |[list /usr/bin/time -f "cpu_s = %U" ngspice -b $deck >& $log] w]
-}
-
-proc decks::finish {channel deck} {
-    if {[catch {close $channel} message]} {
-        error "ngspice failed on $deck ($message); see [file rootname $deck].log"
+# ngspice on one thread, with its CPU time at the end of the log
+proc decks::run {deck} {
+    set log [file rootname $deck].log
+    if {[catch {exec /usr/bin/time -f "cpu_s = %U" ngspice -b $deck >& $log} message]} {
+        error "ngspice failed on $deck ($message); see $log"
     }
 }
 
-# the stage gain from the first conversion of the residue bench deck at this corner and seed
-proc decks::run_residue {work} {
-    variable root
-    set folder [file join $work residue]
-    file mkdir $folder
-    set source [decks::read_text [file join $root benches residue.sp]]
-    set start [string first "\n.control" $source]
-    if {$start < 0} {
-        error "benches/residue.sp has no .control section"
+# signoff counts a command bench as one simulation, so its decks run one after another and a
+# failure stops the rest
+proc decks::run_each {decks} {
+    foreach deck $decks {
+        decks::run $deck
     }
-    set netlist [join [lrange [split [string range $source 0 $start] \n] 1 end] \n]
-    set body "$netlist
-.control
-save v(outp) v(outn) v(vinp) v(vinn)
-tran 2n 0.91u
-let points = length(time)
-let ksample = floor(points - mean(time ge 28.5*31.25n)*points + 0.5)
-let kin = floor(points - mean(time ge 250n)*points + 0.5)
-let gain = (v(outp)\[ksample\] - v(outn)\[ksample\])/(v(vinp)\[kin\] - v(vinn)\[kin\])
-echo \"gain = \$&gain\"
-.endc
-.end
-"
-    set deck [file join $folder residue.sp]
-    decks::write $deck [decks::assemble "residue gain run" $body]
-    decks::finish [decks::start $deck] $deck
-    set log [decks::read_text [file join $folder residue.log]]
-    return [measure::log_value $log gain]
 }
 
 # mean power from the analog supply and the three references, in W

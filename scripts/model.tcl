@@ -35,7 +35,7 @@ set band_bins [expr {$points * 62500 / 1000000}]
 # stage-1 comparator offset of 3 sigma (2 mV sigma) for the overload count
 set offset_3sigma 0.006
 
-# block runs, all at once, one thread each
+# block runs, one after another
 if {[catch {blocks::run $work} decks]} {
     fail $decks
 }

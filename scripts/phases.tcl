@@ -68,7 +68,7 @@ if {[catch {
     }
     regsub -line {^\.tran } $text "$card\n.tran " text
     decks::write $deck $text
-    decks::finish [decks::start $deck] $deck
+    decks::run $deck
 } message]} {
     fail $message
 }

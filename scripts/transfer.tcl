@@ -60,25 +60,17 @@ puts "gain = [format %.4f [dict get $figures gain]]"
 puts "gain_coefficient = $coefficient"
 puts "trim_gain = [format %.4f [dict get $trimmed trim_gain]]"
 
-# one whole-converter run a level, all at once, one thread each
+# one whole-converter run a level
 set runs {}
 set index 0
 foreach level $levels {
     set folder [file join $work level_$index]
     file mkdir $folder
-    set deck [decks::write_level $folder $level $coefficient {} [decks::residue_measures]]
-    lappend runs [list $level $folder [decks::start $deck]]
+    lappend runs [list $level $folder [decks::write_level $folder $level $coefficient {} [decks::residue_measures]]]
     incr index
 }
-set failures {}
-foreach run $runs {
-    lassign $run level folder channel
-    if {[catch {decks::finish $channel [file join $folder level.sp]} message]} {
-        lappend failures "level $level: $message"
-    }
-}
-if {[llength $failures] > 0} {
-    fail [join $failures "\n"]
+if {[catch {decks::run_each [lmap run $runs {lindex $run 2}]} message]} {
+    fail $message
 }
 
 # figures of each level

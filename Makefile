@@ -74,21 +74,28 @@ test: unit-tests signoff
 unit-tests: netlists rtl model layout
 	tclsh tests/all.tcl build/tests/summary
 
-# the configurations run side by side, each into its own log, printed when all have ended
+# Each configuration gets its own share of the cores through -j, so that no more simulations run at
+# once than there are cores: the drawn stage a quarter and the converter the rest, side by side, or
+# on fewer than four cores all of them, one configuration after the other. Each log is printed when
+# its run has ended.
+CORES ?= $(shell nproc)
+SIGNOFF_DRAWN := signoff/residue.toml
+SIGNOFF_REST := $(filter-out $(SIGNOFF_DRAWN),$(CONFIGS))
+
 signoff: netlists rtl model layout
 	@mkdir -p build/signoff_logs; \
-	pids=""; \
-	for config in $(CONFIGS); do \
-	    log=build/signoff_logs/$$(basename $$config .toml).log; \
-	    echo "signoff run $$config > $$log"; \
-	    signoff run $$config > $$log 2>&1 & pids="$$pids $$!:$$config:$$log"; \
-	done; \
+	run() { log=build/signoff_logs/$$(basename $$2 .toml).log; \
+	    echo "signoff run -j $$1 $$2 > $$log"; signoff run -j $$1 $$2 > $$log 2>&1; code=$$?; \
+	    echo; echo "signoff run -j $$1 $$2"; cat $$log; return $$code; }; \
 	status=0; \
-	for entry in $$pids; do \
-	    pid=$${entry%%:*}; rest=$${entry#*:}; config=$${rest%%:*}; log=$${rest#*:}; \
+	if [ $(CORES) -lt 4 ]; then \
+	    for config in $(SIGNOFF_DRAWN) $(SIGNOFF_REST); do run $(CORES) $$config || status=1; done; \
+	else \
+	    drawn=$$(( $(CORES) / 4 )); rest=$$(( $(CORES) - drawn )); \
+	    run $$drawn $(SIGNOFF_DRAWN) & pid=$$!; \
+	    for config in $(SIGNOFF_REST); do run $$rest $$config || status=1; done; \
 	    wait $$pid || status=1; \
-	    echo; echo "signoff run $$config"; cat $$log; \
-	done; \
+	fi; \
 	exit $$status
 
 # datasheet plots from the runs that make test leaves; the residue stage is simulated again for

@@ -20,7 +20,36 @@ The zeros of the NTF sit inside the signal band. Stage-2 quantization and compar
 pushed out of band, and the sampling network and the ring amplifiers set the SNDR. The coefficient
 a is a capacitor ratio and is not trimmed. The stage gain G is trimmed digitally through the
 gain_coefficient input. The control logic generates every phase, runs both searches and forms the
-output word (rigshape architecture, sections Signal path and Capacitors).
+output word.
+
+Every capacitor in the signal path is a whole number of one MIM unit (cap_mim_m3_1, 3 um by 3 um,
+about 19.8 fF at tt), so the ratios hold where the edge term moves.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 16 54
+
+   * - Capacitor
+     - Units a side
+     - Sets
+   * - CDAC1
+     - 128
+     - sampling and the stage-1 DAC, six sub-binary weights
+   * - C_F
+     - 8
+     - the stage gain, G = 128/8 = 16 before parasitics and finite gain
+   * - C_RES2, floating pair
+     - 19
+     - the coefficient a, with CDAC2 and its top-plate parasitic
+   * - C_RES1, each of two sets, floating pairs
+     - 12
+     - the coefficient of e2[n-2]
+   * - CDAC2
+     - 77
+     - the stage-2 DAC (64 units switch, all 77 sample), so LSB2 is 20.8 mV
+   * - C_AZ
+     - 24
+     - offset storage of each ring amplifier's first inverter
 
 Pins
 ----
@@ -60,7 +89,8 @@ Pins
      - out
      - high for one clock when data_out is updated
 
-The pins are those of the rigshape architecture, section Ports of the macro.
+Every analog switch inside the macro is driven from its logic line through a CMOS driver, so the
+control needs no analog-level outputs.
 
 Operating conditions
 --------------------
@@ -111,8 +141,7 @@ Operating conditions
      -
 
 Clock and references come from outside the macro. The results below were simulated with the input
-driven through 500 ohm per side, each reference through 10 ohm and clk with 1 ns edges (rigshape
-architecture, section Benches and rows). Every result is taken at the three corners below unless
+driven through 500 ohm per side, each reference through 10 ohm and clk with 1 ns edges. Every result is taken at the three corners below unless
 its row names fewer.
 
 .. list-table::
@@ -143,8 +172,7 @@ Timing
 ------
 
 A conversion takes 32 periods of clk (ticks of 31.25 ns). Stage 2 works on the previous sample
-while stage 1 samples and converts the next one. The phases of one conversion are listed below
-(rigshape architecture, section Timing).
+while stage 1 samples and converts the next one. The phases of one conversion are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -178,8 +206,7 @@ while stage 1 samples and converts the next one. The phases of one conversion ar
 The input is held when the CDAC1 top plates open, half a tick before the end of the sampling
 window. The stage-2 code of sample n is known at tick 9 of the following conversion, and data_out
 takes the word of sample n one tick later. data_valid is high for that one clock. After reset
-data_valid first rises in the third conversion (rigshape architecture, section Ports of the
-macro).
+data_valid first rises in the third conversion.
 
 The start-up row was simulated with the control in reset during a 10 us ramp of vdda and the
 references. rst_n should therefore be held low until the supplies and references have settled. In

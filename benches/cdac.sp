@@ -188,7 +188,10 @@ let qvcm1 = 0
 let qrefp2 = 0
 let qrefn2 = 0
 let qvcm2 = 0
-tran 0.1n 1.6875u
+* the step is capped at 1 ns, not at a fine print step, since every edge is a breakpoint and the
+* truncation error sets the step there: 35 s of CPU in place of 282 s at tt, cdac2_parasitic_pct
+* moved by 0.1 % and the decisions not at all
+tran 0.1n 1.6875u 0 1n
 
 * top-plate differentials at the end of each conversion
 let diff1 = v(top1p) - v(top1n)

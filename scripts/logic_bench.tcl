@@ -26,10 +26,13 @@ set objects [file join $work logic_obj]
 set figures [file join $work logic.figures]
 file delete -force $objects $figures
 
-# one build job, and warnings of the model go to the log without stopping the build
+# One build job, and warnings of the model go to the log without stopping the build. The C++ is
+# compiled without optimisation, since the build costs far more than the run: 49 s and 8 s of CPU
+# in place of 92 s and 1 s.
 set build_log [file join $work logic_build.log]
 set command [list verilator --binary --top-module logic_tb --timescale 1ns/1ps --threads 1 -j 1 \
-    -Wno-fatal -Mdir $objects -o logic_tb {*}$sources]
+    -Wno-fatal -MAKEFLAGS "OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O0" -Mdir $objects -o logic_tb \
+    {*}$sources]
 if {[catch {exec {*}$command >& $build_log}]} {
     fail "the Verilator build failed, see $build_log"
 }

@@ -28,13 +28,37 @@ proc blocks::residue_netlist {} {
         $netlist]
 }
 
-# G, a, k1, output offset and stage-2 step from the four conversions of the residue bench
+# an element line of the residue bench with its continuation lines, which must appear once
+proc blocks::element {netlist name} {
+    set found [regexp -all -inline "(?ni)^[string map {. \\.} $name]\\s.*(?:\\n\\+.*)*" $netlist]
+    if {[llength $found] != 1} {
+        error "benches/residue.sp defines [llength $found] elements named $name, not one"
+    }
+    return [lindex $found 0]
+}
+
+# a voltage source of the residue bench set to a constant, on its own nodes
+proc blocks::hold_source {netlist name value} {
+    set old [blocks::element $netlist $name]
+    set nodes [lrange [regexp -inline -all {\S+} $old] 1 2]
+    set at [string first $old $netlist]
+    return [string replace $netlist $at [expr {$at + [string length $old] - 1}] "$name $nodes $value"]
+}
+
+# G, a, k1, output offset and stage-2 step from the four conversions of the residue bench. The
+# stage-2 comparator is held in reset: the bench forces the stage-2 codes, so its decisions are
+# never used, and its six latch events a period cost a sixth of the time points. Against the
+# comparator clocked this moved G by 0.001 %, a by 0.00002 and the offset by 2 uV at tt. KLU
+# takes a third off the run, because the sparse solver's factorisation was a quarter of it.
+# The run ends before the amplify phase of period 3 closes.
 proc blocks::write_residue {folder} {
-    set body "[blocks::residue_netlist]
+    set netlist [blocks::hold_source [blocks::residue_netlist] vcmp2 0]
+    set body "$netlist
+.option klu
 .control
 set num_threads=1
 save v(outp) v(outn) v(vinp) v(vinn) v(vrefp) v(vrefn)
-tran 5n 3.91u
+tran 5n 3.9u
 let tick = 31.25n
 let points = length(time)
 let vd = v(outp) - v(outn)
@@ -140,11 +164,14 @@ ctn t1n 0 60f
         append measures "meas tran after$bit find vd at=[expr {$on + $hold - 1}]n\n"
     }
     set stop [expr {$again + $track + 50}]
+    # The tolerance is tightened in place of capping the step at 0.1 ns, which spent most of the
+    # run on the held bits: the weights moved by under 1 uV and the run takes a fifth of the time.
     set body "$lines
+.option reltol=1e-4
 .control
 set num_threads=1
 save v(t1p) v(t1n)
-tran 0.1n ${stop}n
+tran 1n ${stop}n
 let vd = v(t1p) - v(t1n)
 meas tran first find vd at=[expr {$first_bit - 2}]n
 meas tran second find vd at=[expr {$stop - 2}]n

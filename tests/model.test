@@ -97,6 +97,49 @@ test count-units-none "a subcircuit without the units fails" -body {
     blocks::count_units $netlist missing {^\s*xcaz[0-9]+\s}
 } -returnCodes error -match glob -result {no * units in subcircuit missing of *}
 
+set bench "vsmp smp 0 pulse(0 1.8 0 1n 1n 10n 20n)
+vcmp2 cmp2 0 pwl(0 1.8 1n 1.8 2n 0
++ 3n 0 4n 1.8)
+vcmp20 cmp20 0 1.8
+xk2 t2n t2p g_cmp2 k2p k2n vdda vssa strongarm2
+"
+
+test element-continued "an element is taken with its continuation lines and no other" -body {
+    blocks::element $bench vcmp2
+} -result "vcmp2 cmp2 0 pwl(0 1.8 1n 1.8 2n 0\n+ 3n 0 4n 1.8)"
+
+test element-missing "a bench without the element fails by name" -body {
+    blocks::element $bench vclock
+} -returnCodes error -result {benches/residue.sp defines 0 elements named vclock, not one}
+
+test element-twice "a bench that defines the element twice fails" -body {
+    blocks::element "$bench$bench" vcmp2
+} -returnCodes error -result {benches/residue.sp defines 2 elements named vcmp2, not one}
+
+test hold-source "a held source keeps its nodes and leaves every other line" -body {
+    blocks::hold_source $bench vcmp2 0
+} -result "vsmp smp 0 pulse(0 1.8 0 1n 1n 10n 20n)
+vcmp2 cmp2 0 0
+vcmp20 cmp20 0 1.8
+xk2 t2n t2p g_cmp2 k2p k2n vdda vssa strongarm2
+"
+
+# the coefficient deck from the project's residue bench, with a stand-in for signoff's netlists
+set header [makeFile "* header\n" header.spice $folder]
+set cells [makeFile ".subckt residue a b\n.ends\n" cells.spice $folder]
+
+test coefficient-deck "the coefficient run holds the stage-2 comparator in reset and solves with KLU" -body {
+    set saved [array get ::env SIGNOFF_*]
+    set ::env(SIGNOFF_HEADER) $header
+    set ::env(SIGNOFF_NETLIST) $cells
+    set deck [decks::read_text [blocks::write_residue $folder]]
+    array unset ::env SIGNOFF_*
+    array set ::env $saved
+    list [regexp -all -line {^vcmp2 cmp2 0 0$} $deck] [regexp -all -line {^\+.*126\*T} $deck] \
+        [regexp -all -line {^\.option klu$} $deck] [regexp -all -line {^tran 5n 3\.9u$} $deck] \
+        [regexp -all -line {^\.option reltol=1e-4 method=gear$} $deck] [regexp -all -line {pace_from=190n} $deck]
+} -result {1 0 1 1 0 0}
+
 test params-written "a parameter file holds one name and value a line" -body {
     set path [file join $folder written.params]
     modelrun::write_params $path {gain 16 a 1.949}

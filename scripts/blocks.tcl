@@ -216,13 +216,43 @@ proc blocks::write_noise {folder} {
     set cres2 [blocks::count_units $residue residue {^\s*xcr2p[0-9]+\s}]
     set cres1 [blocks::count_units $residue residue {^\s*xcr1ap[0-9]+\s}]
     set caz [blocks::count_units $::env(SIGNOFF_NETLIST) ringamp {^\s*xcaz[0-9]+\s}]
-    set body "
-[blocks::biased_residue]
-vsupply vdda 0 {vdd}
+    set supplies "vsupply vdda 0 {vdd}
 vrp vrefp 0 1.3
 vrn vrefn 0 0.5
 vcm0 vcm 0 0.9
 vhigh high 0 {vdd}
+"
+    # The sampling and sharing networks are a circuit of their own, which the deck loads after
+    # the ring-amplifier term: every .noise solves the DC point and sweeps the noise of every
+    # device in the circuit, so beside the residue stage each of these four terms cost as much.
+    # Its DC point is taken by gmin stepping, as beside the residue stage, because plain Newton
+    # leaves the top plates 1.6 uV off vcm and that moves the sampling noise by 0.3 %.
+    set terms [file join $folder noise_terms.sp]
+    decks::write $terms [decks::assemble "noise of the sampling and sharing terms" "
+.option noopiter
+$supplies
+* stage-1 sampling network, top plates at vcm while the bottom plates track the input
+vtrack track 0 0.9 ac 1
+rtrack track trackin 500
+xs1p s1p trackin vrefp vrefn vcm high 0 high 0 high high high high high high 0 0 0 0 0 0 0 0 0 0 0 0
++ high high high high high high vdda 0 cdac1
+xs1n s1n trackin vrefp vrefn vcm high 0 high 0 high high high high high high 0 0 0 0 0 0 0 0 0 0 0 0
++ high high high high high high vdda 0 cdac1
+
+* one C_RES2 plate, one C_RES1 plate and one C_AZ behind their switches
+vshare share 0 0.9 ac 1
+xswr2 share r2 high 0 vdda 0 tgate
+[blocks::units cr2 r2 $cres2]
+xswr1 share r1 high 0 vdda 0 tgate
+[blocks::units cr1 r1 $cres1]
+xswaz share az high 0 vdda 0 tgate
+[blocks::units caz az $caz]
+
+.end
+"]
+    set body "
+[blocks::biased_residue]
+$supplies
 
 * residue stage in amplify, its DC point held by noiseless resistors across the stage; the
 * auto-zero removes noise below about 1/(2 pi 0.8 us), so the output noise is taken from 200 kHz
@@ -241,23 +271,6 @@ xc2p t2p outp vrefp vrefn vcm high 0 high 0 high high high high high high 0 0 0 
 xc2n t2n outn vrefp vrefn vcm high 0 high 0 high high high high high high 0 0 0 0 0 0 0 0 0 0 0 0
 + high high high high high high vdda 0 cdac2
 
-* stage-1 sampling network, top plates at vcm while the bottom plates track the input
-vtrack track 0 0.9 ac 1
-rtrack track trackin 500
-xs1p s1p trackin vrefp vrefn vcm high 0 high 0 high high high high high high 0 0 0 0 0 0 0 0 0 0 0 0
-+ high high high high high high vdda 0 cdac1
-xs1n s1n trackin vrefp vrefn vcm high 0 high 0 high high high high high high 0 0 0 0 0 0 0 0 0 0 0 0
-+ high high high high high high vdda 0 cdac1
-
-* one C_RES2 plate, one C_RES1 plate and one C_AZ behind their switches
-vshare share 0 0.9 ac 1
-xswr2 share r2 high 0 vdda 0 tgate
-[blocks::units cr2 r2 $cres2]
-xswr1 share r1 high 0 vdda 0 tgate
-[blocks::units cr1 r1 $cres1]
-xswaz share az high 0 vdda 0 tgate
-[blocks::units caz az $caz]
-
 .control
 set num_threads=1
 op
@@ -268,6 +281,7 @@ setplot noise2
 let noise_ring_amplifier_v = onoise_total
 echo \"noise_ring_amplifier_v = \$&noise_ring_amplifier_v\"
 setplot const
+source $terms
 noise v(s1p,s1n) vtrack dec 10 1k 100g
 setplot noise4
 let noise_sampling_v = onoise_total

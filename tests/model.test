@@ -140,6 +140,24 @@ test coefficient-deck "the coefficient run holds the stage-2 comparator in reset
         [regexp -all -line {^\.option reltol=1e-4 method=gear$} $deck] [regexp -all -line {pace_from=190n} $deck]
 } -result {1 0 1 1 0 0}
 
+test noise-terms-apart "the sampling and sharing terms are a circuit of their own, and no noise deck uses KLU" -body {
+    set saved [array get ::env SIGNOFF_*]
+    set ::env(SIGNOFF_HEADER) $header
+    set ::env(SIGNOFF_NETLIST) [makeFile ".subckt ringamp in out gate gate2 first
+xcaz1 in gate sky130_fd_pr__cap_mim_m3_1 W=3 L=3 m=1
+xcst1 first gate2 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 m=1
+.ends
+" ringamp.spice $folder]
+    set deck [decks::read_text [blocks::write_noise $folder]]
+    set terms [decks::read_text [file join $folder noise_terms.sp]]
+    array unset ::env SIGNOFF_*
+    array set ::env $saved
+    list [regexp -all -line "^source [file join $folder noise_terms.sp]\$" $deck] \
+        [regexp -all -line {^xs1p } $deck] [regexp -all -line {^xs1p } $terms] \
+        [regexp -all -line {^xres } $terms] [regexp -all -line {^xcaz_[0-9]+ az } $terms] \
+        [regexp -all -nocase {klu} "$deck$terms"]
+} -result {1 0 1 0 1 0}
+
 test params-written "a parameter file holds one name and value a line" -body {
     set path [file join $folder written.params]
     modelrun::write_params $path {gain 16 a 1.949}

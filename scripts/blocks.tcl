@@ -47,7 +47,7 @@ proc blocks::hold_source {netlist name value} {
 
 # G, a, k1, output offset and stage-2 step from the four conversions of the residue bench. The
 # stage-2 comparator is held in reset: the bench forces the stage-2 codes, so its decisions are
-# never used, and its six latch events a period cost a sixth of the time points. Against the
+# never used, and its six latch events a period cost a sixth of the Newton iterations. Against the
 # comparator clocked this moved G by 0.001 %, a by 0.00002 and the offset by 2 uV at tt. KLU
 # takes a third off the run, because the sparse solver's factorisation was a quarter of it.
 # The run ends before the amplify phase of period 3 closes.
@@ -165,7 +165,8 @@ ctn t1n 0 60f
     }
     set stop [expr {$again + $track + 50}]
     # The tolerance is tightened in place of capping the step at 0.1 ns, which spent most of the
-    # run on the held bits: the weights moved by under 1 uV and the run takes a fifth of the time.
+    # run on the held bits. The weights moved by at most 2 uV at tt and ss, and the run takes a
+    # fifth of the time.
     set body "$lines
 .option reltol=1e-4
 .control
@@ -223,10 +224,11 @@ vcm0 vcm 0 0.9
 vhigh high 0 {vdd}
 "
     # The sampling and sharing networks are a circuit of their own, which the deck loads after
-    # the ring-amplifier term: every .noise solves the DC point and sweeps the noise of every
-    # device in the circuit, so beside the residue stage each of these four terms cost as much.
+    # the ring-amplifier term. Every .noise solves the DC point and sweeps every device of its
+    # circuit, so beside the residue stage each small term cost as much as the ring amplifier's.
     # Its DC point is taken by gmin stepping, as beside the residue stage, because plain Newton
-    # leaves the top plates 1.6 uV off vcm and that moves the sampling noise by 0.3 %.
+    # leaves the top plates 1.6 uV off vcm and that moves the sampling noise by 0.3 %. Under
+    # mismatch its units take other draws of the seed than they took beside the residue stage.
     set terms [file join $folder noise_terms.sp]
     decks::write $terms [decks::assemble "noise of the sampling and sharing terms" "
 .option noopiter

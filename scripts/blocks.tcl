@@ -28,13 +28,37 @@ proc blocks::residue_netlist {} {
         $netlist]
 }
 
-# G, a, k1, output offset and stage-2 step from the four conversions of the residue bench
+# an element line of the residue bench with its continuation lines, which must appear once
+proc blocks::element {netlist name} {
+    set found [regexp -all -inline "(?ni)^[string map {. \\.} $name]\\s.*(?:\\n\\+.*)*" $netlist]
+    if {[llength $found] != 1} {
+        error "benches/residue.sp defines [llength $found] elements named $name, not one"
+    }
+    return [lindex $found 0]
+}
+
+# a voltage source of the residue bench set to a constant, on its own nodes
+proc blocks::hold_source {netlist name value} {
+    set old [blocks::element $netlist $name]
+    set nodes [lrange [regexp -inline -all {\S+} $old] 1 2]
+    set at [string first $old $netlist]
+    return [string replace $netlist $at [expr {$at + [string length $old] - 1}] "$name $nodes $value"]
+}
+
+# G, a, k1, output offset and stage-2 step from the four conversions of the residue bench. The
+# stage-2 comparator is held in reset: the bench forces the stage-2 codes, so its decisions are
+# never used, and its six latch events a period cost a sixth of the Newton iterations. Against the
+# comparator clocked this moved G by 0.001 %, a by 0.00002 and the offset by 2 uV at tt. KLU
+# takes a third off the run, because the sparse solver's factorisation was a quarter of it.
+# The run ends before the amplify phase of period 3 closes.
 proc blocks::write_residue {folder} {
-    set body "[blocks::residue_netlist]
+    set netlist [blocks::hold_source [blocks::residue_netlist] vcmp2 0]
+    set body "$netlist
+.option klu
 .control
 set num_threads=1
 save v(outp) v(outn) v(vinp) v(vinn) v(vrefp) v(vrefn)
-tran 5n 3.91u
+tran 5n 3.9u
 let tick = 31.25n
 let points = length(time)
 let vd = v(outp) - v(outn)
@@ -140,11 +164,15 @@ ctn t1n 0 60f
         append measures "meas tran after$bit find vd at=[expr {$on + $hold - 1}]n\n"
     }
     set stop [expr {$again + $track + 50}]
+    # The tolerance is tightened in place of capping the step at 0.1 ns, which spent most of the
+    # run on the held bits. The weights moved by at most 2 uV at tt and ss, and the run takes a
+    # fifth of the time.
     set body "$lines
+.option reltol=1e-4
 .control
 set num_threads=1
 save v(t1p) v(t1n)
-tran 0.1n ${stop}n
+tran 1n ${stop}n
 let vd = v(t1p) - v(t1n)
 meas tran first find vd at=[expr {$first_bit - 2}]n
 meas tran second find vd at=[expr {$stop - 2}]n
@@ -189,13 +217,44 @@ proc blocks::write_noise {folder} {
     set cres2 [blocks::count_units $residue residue {^\s*xcr2p[0-9]+\s}]
     set cres1 [blocks::count_units $residue residue {^\s*xcr1ap[0-9]+\s}]
     set caz [blocks::count_units $::env(SIGNOFF_NETLIST) ringamp {^\s*xcaz[0-9]+\s}]
-    set body "
-[blocks::biased_residue]
-vsupply vdda 0 {vdd}
+    set supplies "vsupply vdda 0 {vdd}
 vrp vrefp 0 1.3
 vrn vrefn 0 0.5
 vcm0 vcm 0 0.9
 vhigh high 0 {vdd}
+"
+    # The sampling and sharing networks are a circuit of their own, which the deck loads after
+    # the ring-amplifier term. Every .noise solves the DC point and sweeps every device of its
+    # circuit, so beside the residue stage each small term cost as much as the ring amplifier's.
+    # Its DC point is taken by gmin stepping, as beside the residue stage, because plain Newton
+    # leaves the top plates 1.6 uV off vcm and that moves the sampling noise by 0.3 %. Under
+    # mismatch its units take other draws of the seed than they took beside the residue stage.
+    set terms [file join $folder noise_terms.sp]
+    decks::write $terms [decks::assemble "noise of the sampling and sharing terms" "
+.option noopiter
+$supplies
+* stage-1 sampling network, top plates at vcm while the bottom plates track the input
+vtrack track 0 0.9 ac 1
+rtrack track trackin 500
+xs1p s1p trackin vrefp vrefn vcm high 0 high 0 high high high high high high 0 0 0 0 0 0 0 0 0 0 0 0
++ high high high high high high vdda 0 cdac1
+xs1n s1n trackin vrefp vrefn vcm high 0 high 0 high high high high high high 0 0 0 0 0 0 0 0 0 0 0 0
++ high high high high high high vdda 0 cdac1
+
+* one C_RES2 plate, one C_RES1 plate and one C_AZ behind their switches
+vshare share 0 0.9 ac 1
+xswr2 share r2 high 0 vdda 0 tgate
+[blocks::units cr2 r2 $cres2]
+xswr1 share r1 high 0 vdda 0 tgate
+[blocks::units cr1 r1 $cres1]
+xswaz share az high 0 vdda 0 tgate
+[blocks::units caz az $caz]
+
+.end
+"]
+    set body "
+[blocks::biased_residue]
+$supplies
 
 * residue stage in amplify, its DC point held by noiseless resistors across the stage; the
 * auto-zero removes noise below about 1/(2 pi 0.8 us), so the output noise is taken from 200 kHz
@@ -214,23 +273,6 @@ xc2p t2p outp vrefp vrefn vcm high 0 high 0 high high high high high high 0 0 0 
 xc2n t2n outn vrefp vrefn vcm high 0 high 0 high high high high high high 0 0 0 0 0 0 0 0 0 0 0 0
 + high high high high high high vdda 0 cdac2
 
-* stage-1 sampling network, top plates at vcm while the bottom plates track the input
-vtrack track 0 0.9 ac 1
-rtrack track trackin 500
-xs1p s1p trackin vrefp vrefn vcm high 0 high 0 high high high high high high 0 0 0 0 0 0 0 0 0 0 0 0
-+ high high high high high high vdda 0 cdac1
-xs1n s1n trackin vrefp vrefn vcm high 0 high 0 high high high high high high 0 0 0 0 0 0 0 0 0 0 0 0
-+ high high high high high high vdda 0 cdac1
-
-* one C_RES2 plate, one C_RES1 plate and one C_AZ behind their switches
-vshare share 0 0.9 ac 1
-xswr2 share r2 high 0 vdda 0 tgate
-[blocks::units cr2 r2 $cres2]
-xswr1 share r1 high 0 vdda 0 tgate
-[blocks::units cr1 r1 $cres1]
-xswaz share az high 0 vdda 0 tgate
-[blocks::units caz az $caz]
-
 .control
 set num_threads=1
 op
@@ -241,6 +283,7 @@ setplot noise2
 let noise_ring_amplifier_v = onoise_total
 echo \"noise_ring_amplifier_v = \$&noise_ring_amplifier_v\"
 setplot const
+source $terms
 noise v(s1p,s1n) vtrack dec 10 1k 100g
 setplot noise4
 let noise_sampling_v = onoise_total

@@ -6,19 +6,23 @@ residue stage after a slow supply ramp, against a normal start
 
 * reltol is tightened because the default moved settled outputs by about 1 mV. Gear, because
 * the trapezoidal rule leaves a two-step sawtooth on a settled output
-.option reltol=1e-4 method=gear
+.option reltol=1e-4 method=gear klu
 
 * step pacing over the measured amplify phase
-* ngspice caps the step only for a whole run, so this capacitor pair on a 1.4 GHz quadrature pair
-* keeps the step under 50 ps from pace_from into the second amplify phase to its end: 20 points of
-* the 2.5 ns ring that the amplifier shows with its dead zone shorted
+* ngspice caps the step only for a whole run, so four capacitors on a 3.25 GHz four-phase set
+* hold the step near 30 ps from pace_from into the second amplify phase to its end. The 10 V
+* offset makes the charge term set each capacitor's truncation tolerance, so steps stay even and
+* are not rejected. The normal start is not paced, because only its last sample is read.
 .param pace_from=190n pace_start={t0 + 53*T + pace_from - 2n} pace_end={t0 + 61*T + 2n}
-bpace_sin pace_sin 0 v = max(0, min(1, min((time - pace_start)/2e-9, (pace_end - time)/2e-9)))
-+ * sin(2*pi*1.4e9*time)
-bpace_cos pace_cos 0 v = max(0, min(1, min((time - pace_start)/2e-9, (pace_end - time)/2e-9)))
-+ * cos(2*pi*1.4e9*time)
-cpace_sin pace_sin 0 1p
-cpace_cos pace_cos 0 1p
+bpace pace 0 v = ramp*max(0, min(1, min((time - pace_start)/2e-9, (pace_end - time)/2e-9)))
+bpace0 pace0 0 v = 10 + v(pace)*sin(2*pi*3.25e9*time)
+bpace1 pace1 0 v = 10 + v(pace)*sin(2*pi*3.25e9*time + pi/4)
+bpace2 pace2 0 v = 10 + v(pace)*sin(2*pi*3.25e9*time + pi/2)
+bpace3 pace3 0 v = 10 + v(pace)*sin(2*pi*3.25e9*time + 3*pi/4)
+cpace0 pace0 0 1p
+cpace1 pace1 0 1p
+cpace2 pace2 0 1p
+cpace3 pace3 0 1p
 
 * supplies, references and input, all ramped together from 0 when ramp = 1
 vsupply supply 0 pwl(0 {vdd*(1-ramp)} {tramp} {vdd})

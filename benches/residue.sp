@@ -8,18 +8,26 @@ residue stage settling, error-feedback coefficients and common-mode carry
 * the trapezoidal rule leaves a two-step sawtooth on a settled output and, at this reltol, reads
 * a about 0.1 % low against either method at reltol 1e-5
 .option reltol=1e-4 method=gear
+* KLU breaks .noise, so a noise run that reuses this netlist must drop this line
+.option klu
 
 * step pacing over the settling and tail windows
-* ngspice caps the step only for a whole run, so this capacitor pair on a 1.4 GHz quadrature pair
-* keeps the step under 50 ps from pace_from into each amplify phase to its end: 20 points of the
-* 2.5 ns ring that the amplifier shows with its dead zone shorted
+* ngspice caps the step only for a whole run, so four capacitors on a 3.25 GHz four-phase set
+* hold the step near 30 ps from pace_from into each amplify phase to its end. The 10 V offset
+* makes the charge term set each capacitor's truncation tolerance, and with four phases the
+* largest error varies by under 10 % over a cycle, so steps stay even and are not rejected. A
+* quadrature pair without the offset swung between 16 and 30 ps and had half its steps rejected.
 .param pace_from=190n period={32*T} pace_start={21*T + pace_from - 2n} pace_end={29*T + 2n}
-bpace_sin pace_sin 0 v = max(0, min(1, min((time - period*floor(time/period) - pace_start)/2e-9,
-+ (pace_end - time + period*floor(time/period))/2e-9))) * sin(2*pi*1.4e9*time)
-bpace_cos pace_cos 0 v = max(0, min(1, min((time - period*floor(time/period) - pace_start)/2e-9,
-+ (pace_end - time + period*floor(time/period))/2e-9))) * cos(2*pi*1.4e9*time)
-cpace_sin pace_sin 0 1p
-cpace_cos pace_cos 0 1p
+bpace pace 0 v = max(0, min(1, min((time - period*floor(time/period) - pace_start)/2e-9,
++ (pace_end - time + period*floor(time/period))/2e-9)))
+bpace0 pace0 0 v = 10 + v(pace)*sin(2*pi*3.25e9*time)
+bpace1 pace1 0 v = 10 + v(pace)*sin(2*pi*3.25e9*time + pi/4)
+bpace2 pace2 0 v = 10 + v(pace)*sin(2*pi*3.25e9*time + pi/2)
+bpace3 pace3 0 v = 10 + v(pace)*sin(2*pi*3.25e9*time + 3*pi/4)
+cpace0 pace0 0 1p
+cpace1 pace1 0 1p
+cpace2 pace2 0 1p
+cpace3 pace3 0 1p
 
 * supplies, references and input
 vsupply supply 0 {vdd}
@@ -298,6 +306,7 @@ xl2n k2n l2n l2n_b vdrv vssa swdrv
 
 .control
 save v(outp) v(outn) v(vinp) v(vinn) v(vrefp) v(vrefn) v(vcm) v(vres) i(vres)
+save v(xres.xampp.drive_p) v(xres.xampp.drive_n) v(xres.xampn.drive_p) v(xres.xampn.drive_n)
 tran 2n 3.91u
 
 * figures come from vector operations on the saved waveforms, so nothing else prints as name = number
@@ -397,6 +406,25 @@ let ka = floor(points - mean(time ge 1u)*points + 0.5)
 let kb = floor(points - mean(time ge 3u)*points + 0.5)
 let power = (energy[kb] - energy[ka])/(time[kb] - time[ka])
 
+* full-scale step of period 0
+let iz0 = floor(points - mean(time ge 29*tick)*points + 0.5)
+let iaz = floor(points - mean(time ge 7*tick)*points + 0.5)
+let full = vd[iz0]
+let first_amplify = (time ge 21*tick)*(time le 29*tick)
+let peak = vecmax(vd*full/abs(full)*first_amplify - 9*(1 - first_amplify))
+let overshoot_pct = (peak - abs(full))/abs(full)*100
+
+* dead zone at the end of amplify
+let gap_p = v(xres.xampp.drive_p)[iz0] - v(xres.xampp.drive_n)[iz0]
+let gap_n = v(xres.xampn.drive_p)[iz0] - v(xres.xampn.drive_n)[iz0]
+let gate_gap_mv = (gap_p + gap_n)/2*1000
+
+* The output stages are off during auto-zero, the CMFB is capacitive and the settled stage drives
+* no load, so half the rise of the stage's supply current from the end of auto-zero to the end of
+* amplify is taken as one output stage's quiescent current. It also holds any shift of the first
+* two stages' current between their auto-zeroed and settled points.
+let output_quiescent_ua = (i(vres)[iz0] - i(vres)[iaz])/2*1e6
+
 * largest step inside the settling windows
 let step_end = time[1,points-1]
 let step = time[1,points-1] - time[0,points-2]
@@ -425,5 +453,11 @@ echo "power_uw = $&power_uw"
 let window_step_ps = window_step*1e12
 echo "window_step_ps = $&window_step_ps"
 echo "stage-2 errors e2 (V): $&e2_0 $&e2_1 $&e2_2"
+echo "overshoot_pct = $&overshoot_pct"
+echo "gate_gap_mv = $&gate_gap_mv"
+echo "output_quiescent_ua = $&output_quiescent_ua"
+let gap_p_mv = gap_p*1000
+let gap_n_mv = gap_n*1000
+echo "gate gaps of the p and n ring amplifiers (mV): $&gap_p_mv $&gap_n_mv"
 .endc
 .end

@@ -422,7 +422,8 @@ let gate_gap_mv = (gap_p + gap_n)/2*1000
 * The output stages are off during auto-zero, the CMFB is capacitive and the settled stage drives
 * no load, so half the rise of the stage's supply current from the end of auto-zero to the end of
 * amplify is taken as one output stage's quiescent current. It also holds any shift of the first
-* two stages' current between their auto-zeroed and settled points.
+* two stages' current between their auto-zeroed and settled points, so it reads high: 0.95 uA on
+* the schematic without wire loads at tt, where the output devices carried 0.68 and 0.75 uA.
 let output_quiescent_ua = (i(vres)[iz0] - i(vres)[iaz])/2*1e6
 
 * largest step inside the settling windows

@@ -181,9 +181,9 @@ rrst rst_s rst_n 50
 
 xadc vinp vinn vrefp vrefn vcm vdda 0 [join $lines { }] cmp1 cmp2 adc
 
-.save v(xadc.outp) v(xadc.outn) v(xadc.t1p) v(xadc.t1n) v(xadc.t2p) v(xadc.t2n) v(cmp1) v(cmp2)
-+ v(cs2) v(cs1a) v(cs1b) v(amp) i(vdda) i(vrefp) i(vrefn) i(vcm)
-.tran 1n ${stop}n
+.save v(xadc.outp) v(xadc.outn) v(amp) i(vdda) i(vrefp) i(vrefn) i(vcm)
+.option klu
+.tran 1n ${stop}n 0 5n
 
 .control
 set num_threads=1
@@ -197,7 +197,6 @@ echo \"vrefp_v = 1.3\"
 echo \"vrefn_v = 0.5\"
 echo \"vcm_v = 0.9\"
 $measures
-write [file join $folder level.raw]
 .endc
 .end
 "

@@ -88,16 +88,6 @@ proc gaps::measures {nodes vdd from} {
             append text "print x_${name}_$n\n"
         }
     }
-
-    # drop the driver outputs and their measures, so that level.raw holds no more than usual
-    foreach node $nodes {
-        set name [lindex $node 0]
-        set names [list xadc.$name]
-        for {set n 0} {$n <= $crossings} {incr n} {
-            lappend names x_${name}_$n
-        }
-        append text "unlet [join $names { }]\n"
-    }
     return $text
 }
 

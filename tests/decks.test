@@ -63,6 +63,23 @@ test cosim-upper "a run folder that keeps an upper-case letter below the working
     set decks::root $saved_root
 } -returnCodes error -match glob -result "ngspice lowercases the file names given to d_cosim, and build/run/Level_2/conversions.txt*"
 
+test level-step "the level deck caps its step at 5 ns, solves with KLU and writes no raw file" -body {
+    set decks::root $project
+    set here [pwd]
+    cd $project
+    file mkdir spice
+    write_file [file join spice residue.spice] ".subckt residue inp inn\n.ends"
+    write_file [file join spice adc.spice] ".subckt adc vinp vinn\n.ends"
+    set ::env(SIGNOFF_NETLIST) [file join $folder plain.spice]
+    set ::env(SIGNOFF_VDD) 1.8
+    set text [decks::read_text [decks::write_level [file join $project build run level_3] 0.5 851]]
+    list [regexp -line {^\.tran 1n 8500\.0n 0 5n$} $text] [regexp -line {^\.option klu$} $text] \
+        [regexp -line {^write } $text]
+} -cleanup {
+    cd $here
+    set decks::root $saved_root
+} -result {1 1 0}
+
 test relative-up "a path beside the working directory climbs to the common folder" -body {
     set here [pwd]
     cd [file join $project build rtl]

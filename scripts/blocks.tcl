@@ -48,13 +48,12 @@ proc blocks::hold_source {netlist name value} {
 # G, a, k1, output offset and stage-2 step from the four conversions of the residue bench. The
 # stage-2 comparator is held in reset: the bench forces the stage-2 codes, so its decisions are
 # never used, and its six latch events a period cost a sixth of the Newton iterations. Against the
-# comparator clocked this moved G by 0.001 %, a by 0.00002 and the offset by 2 uV at tt. KLU
-# takes a third off the run, because the sparse solver's factorisation was a quarter of it.
-# The run ends before the amplify phase of period 3 closes.
+# comparator clocked this moved G by 0.001 %, a by 0.00002 and the offset by 2 uV at tt. The
+# bench's netlist brings KLU, which takes a third off the run. The run ends before the amplify
+# phase of period 3 closes.
 proc blocks::write_residue {folder} {
     set netlist [blocks::hold_source [blocks::residue_netlist] vcmp2 0]
     set body "$netlist
-.option klu
 .control
 set num_threads=1
 save v(outp) v(outn) v(vinp) v(vinn) v(vrefp) v(vrefn)

@@ -74,16 +74,19 @@ test: unit-tests signoff
 unit-tests: netlists rtl model layout
 	tclsh tests/all.tcl build/tests/summary
 
-# Each configuration gets its own share of the cores through -j, so that no more simulations run at
-# once than there are cores: the drawn stage a quarter and the converter the rest, side by side, or
-# on fewer than four cores all of them, one configuration after the other. Each log is printed when
+# Each configuration gets its own share of the cores through -j, and a command bench, which signoff
+# counts as one run, starts its further simulations only on the tokens of a pool that holds the
+# rest, so that no more simulations run at once than there are cores. On four or more cores the
+# drawn stage takes an eighth, the pool a quarter and the converter the rest, side by side; on
+# fewer, each configuration takes them all in turn and there is no pool. Each log is printed when
 # its run has ended.
 CORES ?= $(shell nproc)
 SIGNOFF_DRAWN := signoff/residue.toml
 SIGNOFF_REST := $(filter-out $(SIGNOFF_DRAWN),$(CONFIGS))
+POOL := $(CURDIR)/build/pool
 
 signoff: netlists rtl model layout
-	@mkdir -p build/signoff_logs; \
+	@mkdir -p build/signoff_logs; rm -rf $(POOL); \
 	run() { log=build/signoff_logs/$$(basename $$2 .toml).log; \
 	    echo "signoff run -j $$1 $$2 > $$log"; signoff run -j $$1 $$2 > $$log 2>&1; code=$$?; \
 	    echo; echo "signoff run -j $$1 $$2"; cat $$log; return $$code; }; \
@@ -91,7 +94,11 @@ signoff: netlists rtl model layout
 	if [ $(CORES) -lt 4 ]; then \
 	    for config in $(SIGNOFF_DRAWN) $(SIGNOFF_REST); do run $(CORES) $$config || status=1; done; \
 	else \
-	    drawn=$$(( $(CORES) / 4 )); rest=$$(( $(CORES) - drawn )); \
+	    drawn=$$(( $(CORES) / 8 )); [ $$drawn -ge 1 ] || drawn=1; pool=$$(( $(CORES) / 4 )); \
+	    rest=$$(( $(CORES) - drawn - pool )); \
+	    mkdir -p $(POOL); for token in $$(seq $$pool); do : > $(POOL)/token_$$token; done; \
+	    echo "pool of $$pool cores for the command benches' further simulations in $(POOL)"; \
+	    export RIGSHAPE_POOL=$(POOL); \
 	    run $$drawn $(SIGNOFF_DRAWN) & pid=$$!; \
 	    for config in $(SIGNOFF_REST); do run $$rest $$config || status=1; done; \
 	    wait $$pid || status=1; \

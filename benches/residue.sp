@@ -10,9 +10,13 @@ residue stage settling, error-feedback coefficients and common-mode carry
 .option reltol=1e-4 method=gear
 * KLU breaks .noise, so a noise run that reuses this netlist must drop this line
 .option klu
+* The truncation tolerance is eased from its default of 7 to 20 outside the paced windows, which
+* takes a fifth off the run; inside them the pacing, raised to match, still holds the step. At tt
+* it moved settle_error_mv by 0.003 mV and a by 0.0003.
+.option trtol=20
 
 * step pacing over the settling and tail windows
-* ngspice caps the step only for a whole run, so four capacitors on a 3.25 GHz four-phase set
+* ngspice caps the step only for a whole run, so four capacitors on a 4.9 GHz four-phase set
 * hold the step near 30 ps from pace_from into each amplify phase to its end. The 10 V offset
 * makes the charge term set each capacitor's truncation tolerance, and with four phases the
 * largest error varies by under 10 % over a cycle, so steps stay even and are not rejected. A
@@ -20,10 +24,10 @@ residue stage settling, error-feedback coefficients and common-mode carry
 .param pace_from=190n period={32*T} pace_start={21*T + pace_from - 2n} pace_end={29*T + 2n}
 bpace pace 0 v = max(0, min(1, min((time - period*floor(time/period) - pace_start)/2e-9,
 + (pace_end - time + period*floor(time/period))/2e-9)))
-bpace0 pace0 0 v = 10 + v(pace)*sin(2*pi*3.25e9*time)
-bpace1 pace1 0 v = 10 + v(pace)*sin(2*pi*3.25e9*time + pi/4)
-bpace2 pace2 0 v = 10 + v(pace)*sin(2*pi*3.25e9*time + pi/2)
-bpace3 pace3 0 v = 10 + v(pace)*sin(2*pi*3.25e9*time + 3*pi/4)
+bpace0 pace0 0 v = 10 + v(pace)*sin(2*pi*4.9e9*time)
+bpace1 pace1 0 v = 10 + v(pace)*sin(2*pi*4.9e9*time + pi/4)
+bpace2 pace2 0 v = 10 + v(pace)*sin(2*pi*4.9e9*time + pi/2)
+bpace3 pace3 0 v = 10 + v(pace)*sin(2*pi*4.9e9*time + 3*pi/4)
 cpace0 pace0 0 1p
 cpace1 pace1 0 1p
 cpace2 pace2 0 1p

@@ -7,18 +7,20 @@ residue stage after a slow supply ramp, against a normal start
 * reltol is tightened because the default moved settled outputs by about 1 mV. Gear, because
 * the trapezoidal rule leaves a two-step sawtooth on a settled output
 .option reltol=1e-4 method=gear klu
+* the truncation tolerance is eased from 7 to 20 outside the paced window, as in the residue deck
+.option trtol=20
 
 * step pacing over the measured amplify phase
-* ngspice caps the step only for a whole run, so four capacitors on a 3.25 GHz four-phase set
+* ngspice caps the step only for a whole run, so four capacitors on a 4.9 GHz four-phase set
 * hold the step near 30 ps from pace_from into the second amplify phase to its end. The 10 V
 * offset makes the charge term set each capacitor's truncation tolerance, so steps stay even and
 * are not rejected. The normal start is not paced, because only its last sample is read.
 .param pace_from=190n pace_start={t0 + 53*T + pace_from - 2n} pace_end={t0 + 61*T + 2n}
 bpace pace 0 v = ramp*max(0, min(1, min((time - pace_start)/2e-9, (pace_end - time)/2e-9)))
-bpace0 pace0 0 v = 10 + v(pace)*sin(2*pi*3.25e9*time)
-bpace1 pace1 0 v = 10 + v(pace)*sin(2*pi*3.25e9*time + pi/4)
-bpace2 pace2 0 v = 10 + v(pace)*sin(2*pi*3.25e9*time + pi/2)
-bpace3 pace3 0 v = 10 + v(pace)*sin(2*pi*3.25e9*time + 3*pi/4)
+bpace0 pace0 0 v = 10 + v(pace)*sin(2*pi*4.9e9*time)
+bpace1 pace1 0 v = 10 + v(pace)*sin(2*pi*4.9e9*time + pi/4)
+bpace2 pace2 0 v = 10 + v(pace)*sin(2*pi*4.9e9*time + pi/2)
+bpace3 pace3 0 v = 10 + v(pace)*sin(2*pi*4.9e9*time + 3*pi/4)
 cpace0 pace0 0 1p
 cpace1 pace1 0 1p
 cpace2 pace2 0 1p

@@ -6,10 +6,11 @@ namespace eval blocks {
     variable boltzmann 1.380649e-23
 }
 
-# The residue bench netlist without its solver pacing, at the default relative tolerance and a
-# 5 ns print step: the coefficient runs read only the settled sampling instants, never the settling
-# windows. Against the bench's own settings this moved a by 0.01 %, k1 by 0.15 % and G by 0.003 %
-# at tt, and took 124 s of CPU in place of 210 s, each run beside two others.
+# The residue bench netlist without its solver pacing, at the default relative and truncation
+# tolerances and a 5 ns print step: the coefficient runs read only the settled sampling instants,
+# never the settling windows. Against the bench's own settings this moved a by 0.01 %, k1 by 0.15 %
+# and G by 0.003 % at tt. The bench's eased truncation tolerance is left out here, because at the
+# default relative tolerance it moved a by 0.0016.
 proc blocks::residue_netlist {} {
     variable root
     set source [decks::read_text [file join $root benches residue.sp]]
@@ -18,14 +19,17 @@ proc blocks::residue_netlist {} {
         error "benches/residue.sp has no .control section"
     }
     set netlist [join [lrange [split [string range $source 0 $start] \n] 1 end] \n]
-    if {[string first "pace_from=190n" $netlist] < 0} {
-        error "benches/residue.sp no longer sets pace_from=190n"
+    set changes {
+        pace_from=190n pace_from=10u
+        ".option reltol=1e-4 method=gear" ".option method=gear"
+        ".option trtol=20" ""
     }
-    if {[string first ".option reltol=1e-4 method=gear" $netlist] < 0} {
-        error "benches/residue.sp no longer sets .option reltol=1e-4 method=gear"
+    foreach {old new} $changes {
+        if {[string first $old $netlist] < 0} {
+            error "benches/residue.sp no longer sets $old"
+        }
     }
-    return [string map {pace_from=190n pace_from=10u ".option reltol=1e-4 method=gear" ".option method=gear"} \
-        $netlist]
+    return [string map $changes $netlist]
 }
 
 # an element line of the residue bench with its continuation lines, which must appear once

@@ -80,17 +80,96 @@ proc decks::write {path text} {
 
 # ngspice on one thread, with its CPU time at the end of the log
 proc decks::run {deck} {
+    decks::run_each [list $deck]
+}
+
+# The pool of extra cores for command benches: lock files in the folder RIGSHAPE_POOL, which the
+# Makefile sets aside beside the cores that it gives the configurations. Outside it there is none.
+proc decks::tokens {} {
+    if {![info exists ::env(RIGSHAPE_POOL)] || $::env(RIGSHAPE_POOL) eq ""} {
+        return {}
+    }
+    set tokens [lsort [glob -nocomplain -directory $::env(RIGSHAPE_POOL) token_*]]
+    if {[llength $tokens] == 0} {
+        error "the pool $::env(RIGSHAPE_POOL) holds no token"
+    }
+    return $tokens
+}
+
+# one ngspice run in the background on a slot: the bench's own core, or a token that flock must
+# take at once. The channel reaches its end when the run has ended.
+proc decks::launch {deck slot} {
     set log [file rootname $deck].log
-    if {[catch {exec /usr/bin/time -f "cpu_s = %U" ngspice -b $deck >& $log} message]} {
-        error "ngspice failed on $deck ($message); see $log"
+    set command [list sh -c {exec /usr/bin/time -f "cpu_s = %U" ngspice -b "$0" > "$1" 2>&1} $deck $log]
+    if {$slot ne "own"} {
+        set command [list flock -n -E 75 $slot {*}$command]
+    }
+    set channel [open |$command r]
+    fconfigure $channel -blocking 0
+    fileevent $channel readable [list decks::ended $channel]
+    return $channel
+}
+
+proc decks::ended {channel} {
+    variable ended
+    read $channel
+    if {[eof $channel]} {
+        fileevent $channel readable {}
+        lappend ended $channel
     }
 }
 
-# signoff counts a command bench as one simulation, so its decks run one after another and a
-# failure stops the rest
+# Decks of a command bench. signoff counts the bench as one simulation, so it runs one deck at a
+# time on its own core, and one more on each token of the pool that it can take. A token that
+# another bench holds is tried again after 10 s or when a run ends. A failure stops the rest.
 proc decks::run_each {decks} {
-    foreach deck $decks {
-        decks::run $deck
+    variable ended {}
+    set slots [concat own [decks::tokens]]
+    set waiting $decks
+    set running {}
+    set busy {}
+    set failures {}
+    while {([llength $waiting] > 0 && [llength $failures] == 0) || [dict size $running] > 0} {
+        foreach slot $slots {
+            if {[llength $waiting] == 0 || [llength $failures] > 0} {
+                break
+            }
+            if {$slot in $busy || $slot in [lmap {channel run} $running {lindex $run 1}]} {
+                continue
+            }
+            set deck [lindex $waiting 0]
+            set waiting [lrange $waiting 1 end]
+            dict set running [decks::launch $deck $slot] [list $deck $slot]
+        }
+        if {[llength $ended] == 0} {
+            set timer [after 10000 [list lappend [namespace current]::ended timer]]
+            vwait [namespace current]::ended
+            after cancel $timer
+        }
+        set taken {}
+        foreach channel $ended {
+            if {$channel eq "timer"} {
+                continue
+            }
+            lassign [dict get $running $channel] deck slot
+            dict unset running $channel
+            fconfigure $channel -blocking 1
+            if {![catch {close $channel} message options]} {
+                continue
+            }
+            set code [dict get $options -errorcode]
+            if {$slot ne "own" && [lindex $code 0] eq "CHILDSTATUS" && [lindex $code 2] == 75} {
+                set waiting [linsert $waiting 0 $deck]
+                lappend taken $slot
+                continue
+            }
+            lappend failures "ngspice failed on $deck ($message); see [file rootname $deck].log"
+        }
+        set busy $taken
+        set ended {}
+    }
+    if {[llength $failures] > 0} {
+        error [join $failures \n]
     }
 }
 

@@ -88,4 +88,75 @@ test relative-up "a path beside the working directory climbs to the common folde
     cd $here
 } -result ../run/level_3/conversions.txt
 
+# runs of a command bench, with a stand-in ngspice on the path that logs when it starts and ends
+set runs [makeDirectory runs]
+write_file [file join $runs ngspice] "#!/bin/sh
+echo \"start \$(date +%s%N)\"
+sleep 1
+echo \"end \$(date +%s%N)\"
+case \"\$2\" in *fail*) exit 1 ;; esac"
+file attributes [file join $runs ngspice] -permissions 0755
+set pool [makeDirectory pool]
+write_file [file join $pool token_0] ""
+
+proc times_of {deck} {
+    set text [decks::read_text [file rootname $deck].log]
+    regexp {start ([0-9]+)} $text -> start
+    regexp {end ([0-9]+)} $text -> end
+    list $start $end
+}
+
+proc with_runs {pool script} {
+    set saved_path $::env(PATH)
+    set ::env(PATH) "$::runs:$saved_path"
+    set ::env(RIGSHAPE_POOL) $pool
+    set code [catch {uplevel 1 $script} result options]
+    set ::env(PATH) $saved_path
+    unset ::env(RIGSHAPE_POOL)
+    return -options $options $result
+}
+
+test run-alone "without a pool the decks run one after another" -body {
+    with_runs "" {
+        decks::run_each [list [file join $runs a1.sp] [file join $runs a2.sp]]
+    }
+    lassign [times_of [file join $runs a1.sp]] start1 end1
+    lassign [times_of [file join $runs a2.sp]] start2 end2
+    expr {$start2 >= $end1}
+} -result 1
+
+test run-token "a free token lets a second deck run beside the first" -body {
+    with_runs $pool {
+        decks::run_each [list [file join $runs b1.sp] [file join $runs b2.sp]]
+    }
+    lassign [times_of [file join $runs b1.sp]] start1 end1
+    lassign [times_of [file join $runs b2.sp]] start2 end2
+    expr {$start2 < $end1 && $start1 < $end2}
+} -result 1
+
+test run-token-held "a token that another run holds is left, and every deck still runs" -body {
+    set holder [open "|flock [file join $pool token_0] sleep 4" r]
+    after 200
+    with_runs $pool {
+        decks::run_each [list [file join $runs c1.sp] [file join $runs c2.sp]]
+    }
+    close $holder
+    lassign [times_of [file join $runs c1.sp]] start1 end1
+    lassign [times_of [file join $runs c2.sp]] start2 end2
+    expr {$start2 >= $end1}
+} -result 1
+
+test run-failure "a failed run is named and the decks after it are not started" -body {
+    catch {with_runs "" {
+        decks::run_each [list [file join $runs fail1.sp] [file join $runs d2.sp]]
+    }} message
+    list [string match "ngspice failed on *fail1.sp*" $message] [file exists [file join $runs d2.log]]
+} -result {1 0}
+
+test run-empty-pool "a pool without tokens fails" -body {
+    with_runs [makeDirectory empty_pool] {
+        decks::run_each [list [file join $runs e1.sp]]
+    }
+} -returnCodes error -match glob -result "the pool * holds no token"
+
 cleanupTests

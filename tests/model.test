@@ -128,7 +128,7 @@ xk2 t2n t2p g_cmp2 k2p k2n vdda vssa strongarm2
 set header [makeFile "* header\n" header.spice $folder]
 set cells [makeFile ".subckt residue a b\n.ends\n" cells.spice $folder]
 
-test coefficient-deck "the coefficient run holds the stage-2 comparator in reset and solves with KLU" -body {
+test coefficient-deck "the coefficient run holds the stage-2 comparator in reset, solves with KLU and keeps the default tolerances" -body {
     set saved [array get ::env SIGNOFF_*]
     set ::env(SIGNOFF_HEADER) $header
     set ::env(SIGNOFF_NETLIST) $cells
@@ -137,8 +137,9 @@ test coefficient-deck "the coefficient run holds the stage-2 comparator in reset
     array set ::env $saved
     list [regexp -all -line {^vcmp2 cmp2 0 0$} $deck] [regexp -all -line {^\+.*126\*T} $deck] \
         [regexp -all -line {^\.option klu$} $deck] [regexp -all -line {^tran 5n 3\.9u$} $deck] \
-        [regexp -all -line {^\.option reltol=1e-4 method=gear$} $deck] [regexp -all -line {pace_from=190n} $deck]
-} -result {1 0 1 1 0 0}
+        [regexp -all -line {^\.option reltol=1e-4 method=gear$} $deck] [regexp -all -line {pace_from=190n} $deck] \
+        [regexp -all {trtol} $deck]
+} -result {1 0 1 1 0 0 0}
 
 test noise-terms-apart "the sampling and sharing terms are a circuit of their own, and no noise deck uses KLU" -body {
     set saved [array get ::env SIGNOFF_*]

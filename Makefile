@@ -77,9 +77,10 @@ unit-tests: netlists rtl model layout
 # Each configuration gets its own share of the cores through -j, and a command bench, which signoff
 # counts as one run, starts its further simulations only on the tokens of a pool that holds the
 # rest, so that no more simulations run at once than there are cores. On four or more cores the
-# drawn stage takes an eighth, the pool a quarter and the converter the rest, side by side; on
-# fewer, each configuration takes them all in turn and there is no pool. Each log is printed when
-# its run has ended.
+# drawn stage takes an eighth (at least one), the pool an eighth and the converter the rest, side by
+# side; on fewer, each configuration takes them all in turn and there is no pool. signoff divides
+# the converter's share among its three faults, so that share is kept at six on eight cores. Each
+# log is printed when its run has ended.
 CORES ?= $(shell nproc)
 SIGNOFF_DRAWN := signoff/residue.toml
 SIGNOFF_REST := $(filter-out $(SIGNOFF_DRAWN),$(CONFIGS))
@@ -94,11 +95,13 @@ signoff: netlists rtl model layout
 	if [ $(CORES) -lt 4 ]; then \
 	    for config in $(SIGNOFF_DRAWN) $(SIGNOFF_REST); do run $(CORES) $$config || status=1; done; \
 	else \
-	    drawn=$$(( $(CORES) / 8 )); [ $$drawn -ge 1 ] || drawn=1; pool=$$(( $(CORES) / 4 )); \
+	    drawn=$$(( $(CORES) / 8 )); [ $$drawn -ge 1 ] || drawn=1; pool=$$(( $(CORES) / 8 )); \
 	    rest=$$(( $(CORES) - drawn - pool )); \
-	    mkdir -p $(POOL); for token in $$(seq $$pool); do : > $(POOL)/token_$$token; done; \
-	    echo "pool of $$pool cores for the command benches' further simulations in $(POOL)"; \
-	    export RIGSHAPE_POOL=$(POOL); \
+	    if [ $$pool -gt 0 ]; then \
+	        mkdir -p $(POOL); for token in $$(seq $$pool); do : > $(POOL)/token_$$token; done; \
+	        echo "pool of $$pool cores for the command benches' further simulations in $(POOL)"; \
+	        export RIGSHAPE_POOL=$(POOL); \
+	    fi; \
 	    run $$drawn $(SIGNOFF_DRAWN) & pid=$$!; \
 	    for config in $(SIGNOFF_REST); do run $$rest $$config || status=1; done; \
 	    wait $$pid || status=1; \

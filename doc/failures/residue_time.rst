@@ -18,36 +18,46 @@ rejected 1,383 over one 62 ns window.
 Fix
 ---
 
-Four capacitors on a 3.25 GHz four-phase set with a 10 V offset now pace the windows. The offset
-lets the charge term set each capacitor's truncation tolerance, and in the small deck the step
-stayed between 27 and 31 ps with 8 steps rejected. KLU solves the matrix, which cut the factor
-time per Newton iteration of the start-up deck from 2.7 ms to 0.5 ms. The normal start of the
-start-up deck is not paced, because only its last sample is read. At tt every figure moved by at
-most 2.3 % of its margin.
+Four capacitors on a four-phase set with a 10 V offset now pace the windows. The offset lets the
+charge term set each capacitor's truncation tolerance, and in the small deck the step stayed
+between 27 and 31 ps with 8 steps rejected. KLU solves the matrix, which cut the factor time per
+Newton iteration of the start-up deck from 2.7 ms to 0.5 ms. The normal start of the start-up deck
+is not paced, because only its last sample is read. The truncation tolerance is then eased from 7
+to 20, which lengthens the steps outside the windows, and the pacing was raised from 3.25 to
+4.9 GHz so that the steps inside them stay near 30 ps. At tt every figure moved by at most 2.3 %
+of its margin (settle_error_mv 0.4619 to 0.4577 mV, a 1.94141 to 1.94108, window_step_ps 30.27 to
+29.57 in the residue deck, settle_error_mv 0.2424 to 0.2659 mV in the start-up deck).
 
-.. list-table:: CPU time at tt, no mismatch, one thread, two runs alive
+.. list-table:: CPU time at tt, no mismatch, one thread
    :header-rows: 1
 
    * - Deck
-     - Before (s)
-     - After (s)
+     - First cut (s)
+     - Pacing and KLU (s)
+     - Eased truncation tolerance (s)
    * - residue
      - 612
-     - 307
+     - 307 (209 on a quieter machine)
+     - 165
    * - startup
      - 368
      - 226
+     - 126
 
-The planted summing-node fault reruns the coefficient deck in place of the residue deck, in 79 s
-of CPU at tt. It reads a from the first three conversions at the default tolerance without
-pacing, within 0.0012 of the residue deck at tt, ss and ff (1.9384 to 1.9416 on the clean stage),
-and the fault moves it to 1.8903 to 1.9018.
+The first two columns were measured with two runs alive beside other work (load 3 to 4), and the
+last with up to four (signoff sim and ngspice on the decks that it wrote). The CPU time of a run on
+this machine grows with the number of runs beside it, so only figures of one column compare.
+
+The model's coefficient run reuses the residue netlist at the default relative and truncation
+tolerances, without pacing: the eased truncation tolerance moved its a by 0.0016 at the default
+relative tolerance, so it is left out there. The planted summing-node fault of the drawn stage
+reruns that coefficient run (about 63 s of CPU at tt) in place of the residue deck. On the clean
+stage it reads a within 0.0012 of the residue deck, and the fault moves it to 1.890 to 1.902.
 
 Remaining levers
 ----------------
 
-The paced step was held near 30 ps so that window_step_ps did not move. A step near 45 ps, still
-inside the 50 ps row, would drop about a third of the window points. The 10 ns lead before each
-settling window is fixed by the string pace_from=190n, which the model's coefficient run replaces.
-Raising the step limit of the start-up ramp run from 10 to 50 ns moved settle_error_mv from 0.24
-to 0.52 mV, so the 10 ns limit stays. Past these, the lever is the device count of the bench's drivers and DACs.
+The 10 ns lead before each settling window is fixed by the string pace_from=190n, which the model's
+coefficient run replaces. Raising the step limit of the start-up ramp run from 10 to 50 ns moved
+settle_error_mv from 0.24 to 0.52 mV, so the 10 ns limit stays. Device bypass (bypass=1) moved
+tail_pp_mv by 60 %. Past these, the lever is the device count of the bench's drivers and DACs.

@@ -129,10 +129,20 @@ xschem, Magic, Netgen, KLayout, Icarus Verilog, Verilator, Yosys, OpenROAD with
 OpenROAD-flow-scripts under `$FLOW_HOME`, and tclsh with tcllib, and the SKY130 PDK under
 `$PDK_ROOT`. `make plots` also needs gnuplot, which it installs from the Debian package
 gnuplot-nox when it is missing. `.ci/run` installs the Debian packages that the image may lack, runs `make test` and
-prints signoff/pending and the count of the project's own tests. Only a last line of
+prints the wall time and CPU of the whole run, the load average and the most simulators alive at
+once, the CPU of every bench, block run and fault (scripts/cpu_table.tcl, from a record that every
+ngspice run appends in CI and the CPU that each command bench prints), signoff/pending and the
+count of the project's own tests. Only a last line of
 `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failed item
 stands in `signoff/pending`, which lists each unmet row with its figure and each part that is not
 built yet.
+
+`make test` gives each configuration its own share of the cores through `signoff run -j`, so that
+no more simulations run at once than there are cores. signoff counts a command bench as one run,
+so such a bench starts its further simulations only on the tokens of a pool (lock files in
+build/pool) that the Makefile sets aside. On eight cores the drawn stage takes one core, the pool
+one and the converter six, side by side. On fewer than four cores the configurations run one
+after the other with every core and there is no pool. `make test CORES=N` sets the count.
 
 ## Layout of the repository
 

@@ -1,17 +1,9 @@
 # CPU of every bench, block run and fault of a whole signoff run, as an RST table
 # usage: tclsh scripts/cpu_table.tcl NGSPICE_RECORD SIGNOFF_FOLDER...
 
-namespace eval cpu {}
+source [file join [file dirname [file normalize [info script]]] decks.tcl]
 
-proc cpu::read_text {path} {
-    if {![file readable $path]} {
-        error "$path is missing"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
+namespace eval cpu {}
 
 # Where a run belongs, from the path of its deck or command log below build/signoff: the
 # configuration, the bench (or the fault whose copy reran it), and the block run inside a command
@@ -44,7 +36,7 @@ proc cpu::place {path} {
 proc cpu::ngspice_runs {record} {
     set runs {}
     set number 0
-    foreach line [split [cpu::read_text $record] \n] {
+    foreach line [split [decks::read_text $record] \n] {
         incr number
         if {[string trim $line] eq ""} {
             continue
@@ -77,7 +69,7 @@ proc cpu::command_runs {folders} {
             error "$folder is not a signoff run folder"
         }
         foreach log [cpu::find $folder command.log] {
-            set text [cpu::read_text $log]
+            set text [decks::read_text $log]
             if {![regexp -line {^bench_user_s = ([0-9.]+)$} $text -> user]
                 || ![regexp -line {^bench_system_s = ([0-9.]+)$} $text -> system]} {
                 error "$log holds no bench_user_s and bench_system_s"

@@ -78,9 +78,9 @@ unit-tests: netlists rtl model layout
 # counts as one run, starts its further simulations only on the tokens of a pool that holds the
 # rest, so that no more simulations run at once than there are cores. On four or more cores the
 # drawn stage takes an eighth (at least one), the pool an eighth and the converter the rest, side by
-# side; on fewer, each configuration takes them all in turn and there is no pool. signoff divides
-# the converter's share among its three faults, so that share is kept at six on eight cores. Each
-# log is printed when its run has ended.
+# side; on fewer, each configuration takes them all in turn and there is no pool. The drawn stage's
+# cores join the pool when its run has ended. signoff divides the converter's share among its three
+# faults, so that share is kept at six on eight cores. Each log is printed when its run has ended.
 CORES ?= $(shell nproc)
 SIGNOFF_DRAWN := signoff/residue.toml
 SIGNOFF_REST := $(filter-out $(SIGNOFF_DRAWN),$(CONFIGS))
@@ -99,10 +99,12 @@ signoff: netlists rtl model layout
 	    rest=$$(( $(CORES) - drawn - pool )); \
 	    if [ $$pool -gt 0 ]; then \
 	        mkdir -p $(POOL); for token in $$(seq $$pool); do : > $(POOL)/token_$$token; done; \
-	        echo "pool of $$pool cores for the command benches' further simulations in $(POOL)"; \
+	        echo "pool of $$pool tokens for the command benches' further simulations in $(POOL)"; \
 	        export RIGSHAPE_POOL=$(POOL); \
 	    fi; \
-	    run $$drawn $(SIGNOFF_DRAWN) & pid=$$!; \
+	    ( run $$drawn $(SIGNOFF_DRAWN); code=$$?; \
+	      if [ $$pool -gt 0 ]; then for token in $$(seq $$drawn); do : > $(POOL)/token_drawn_$$token; done; fi; \
+	      exit $$code ) & pid=$$!; \
 	    for config in $(SIGNOFF_REST); do run $$rest $$config || status=1; done; \
 	    wait $$pid || status=1; \
 	fi; \

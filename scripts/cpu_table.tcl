@@ -38,7 +38,9 @@ proc cpu::ngspice_runs {record} {
     set number 0
     foreach line [split [decks::read_text $record] \n] {
         incr number
-        if {[string trim $line] eq ""} {
+        # GNU time puts this line before the record of a run that failed, such as a test's
+        if {[string trim $line] eq ""
+            || [regexp {^Command (exited with non-zero status|terminated by signal) [0-9]+$} $line]} {
             continue
         }
         if {![regexp {^([0-9.]+) ([0-9.]+) ([0-9.]+) (\S+) (.*)$} $line -> user system wall folder command]} {

@@ -124,13 +124,13 @@ proc decks::ended {channel} {
 # another bench holds is tried again after 10 s or when a run ends. A failure stops the rest.
 proc decks::run_each {decks} {
     variable ended {}
-    set slots [concat own [decks::tokens]]
     set waiting $decks
     set running {}
     set busy {}
     set failures {}
     while {([llength $waiting] > 0 && [llength $failures] == 0) || [dict size $running] > 0} {
-        foreach slot $slots {
+        # the pool is read again each time, because it grows when the drawn stage's run ends
+        foreach slot [concat own [decks::tokens]] {
             if {[llength $waiting] == 0 || [llength $failures] > 0} {
                 break
             }

@@ -239,7 +239,7 @@ Results
 -------
 
 Every result comes from ``signoff run signoff/rigshape.toml`` and ``signoff run
-signoff/residue.toml`` in the clean-clone CI run of revision ed32b39, each row against the specification's limit. The run
+signoff/residue.toml`` in the clean-clone CI run of revision 630b4b2, each row against the specification's limit. The run
 column names the bench and the configuration that holds the row. Model means the real-number
 model in Verilator, whose parameters come from block runs at the same corner and seed. Extracted
 means that the residue stage is the extracted netlist of its layout, while the CDACs, comparators
@@ -259,13 +259,13 @@ same corner and seed.
      - Run
    * - Residue settling, 200 ns into amplify
      - at most 2 mV
-     - 0.28 to 0.62 mV
+     - 0.28 to 0.61 mV
      - extracted
      - tt, ss, ff, 3 seeds
      - residue bench, rigshape
    * - Residue settling, drawn stage
      - at most 2 mV
-     - 0.38 to 0.46 mV
+     - 0.37 to 0.46 mV
      - extracted
      - tt, ss, ff
      - residue bench, residue
@@ -283,13 +283,13 @@ same corner and seed.
      - residue bench, rigshape
    * - Error-feedback coefficient a
      - 1.9198 to 1.9782
-     - 1.9380 to 1.9417
+     - 1.9378 to 1.9419
      - extracted
      - tt, ss, ff, 3 seeds
      - residue bench, rigshape
    * - Start-up after a slow supply ramp
      - at most 2 mV
-     - 0.10 to 0.25 mV
+     - 0.10 to 0.28 mV
      - extracted
      - tt, ss, ff
      - startup bench, rigshape
@@ -307,7 +307,7 @@ same corner and seed.
      - transfer_tt, rigshape
    * - Transfer at every corner, middle level
      - at most 2 LSB
-     - 0.016 to 0.312 LSB
+     - 0.016 to 0.352 LSB
      - extracted
      - tt, ss, ff, 2 seeds
      - transfer, rigshape
@@ -394,11 +394,11 @@ release.
 ngspice has no periodic noise analysis and its devices are silent in transient. The noise terms
 of the model are therefore estimates from .noise analyses of the blocks, and the SNDR rows are
 estimates as well. In the same run the largest in-band terms at -1 dBFS were the ring amplifiers
-(2.6e-08 to 4.6e-08 V^2, mostly flicker noise of their first inverters) and the CDAC1 sampling network
-(1.1e-09 to 6.0e-09 V^2). The frozen auto-zero noise of C_AZ (-1.2e-09 to 3.9e-09 V^2) and the other terms lay
+(2.6e-08 to 4.7e-08 V^2, mostly flicker noise of their first inverters) and the CDAC1 sampling network
+(1.1e-09 to 6.1e-09 V^2). The frozen auto-zero noise of C_AZ (-0.9e-09 to 3.7e-09 V^2) and the other terms lay
 within the resolution of one record, a few 1e-9 V^2. With every noise term
-off the model reads 78.8 to 85.4 dB. No stage-2 top or bottom code occurred at +-0.9 FS or in the
--1 dBFS record with 3 sigma stage-1 comparator offsets. The trim picked gain_coefficient 854 to 864
+off the model reads 78.7 to 85.7 dB. No stage-2 top or bottom code occurred at +-0.9 FS or in the
+-1 dBFS record with 3 sigma stage-1 comparator offsets. The trim picked gain_coefficient 854 to 865
 over the corners and seeds.
 
 The residue bench was also run at the crossings of process, supply, temperature and passives that
@@ -446,9 +446,11 @@ coefficient that it returns.
 Plots
 -----
 
-The plots were made by ``make plots`` (scripts/plots.tcl) from the run folders of the CI run named
-under Results. The settling waveform comes from a fresh run of the residue deck of that run at the
-corner with the largest settling error.
+The plots were made by ``make plots`` (scripts/plots.tcl) from the run folders of the clean-clone CI
+run of revision ed32b39, before the cheaper solver set-ups of the residue deck and the model's
+block runs, which moved no judged figure by more than 3 % of its margin. The settling waveform
+comes from a fresh run of the residue deck of that run at the corner with the largest settling
+error.
 
 .. figure:: plots/model_spectrum.png
 

@@ -320,3 +320,37 @@ is outside CI name the make target that repeats it.
      - Kept as a planted fault (tests/faults/precharge_on_wrong_node.patch). The comparator
        bench reads failures = 2 at tt, ss and ff with it applied.
      - faults check of signoff/rigshape.toml: row comparator_decisions.
+
+Review of the second cut's plan
+-------------------------------
+
+The plan for the second cut was reviewed in the same way. Its findings on the ring amplifier, the
+wake-up and power-down (T1 to T4) belong to parts that are not built yet and get their rows with
+those parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T5
+     - The first cut used at most 8 x 59.5 = 476 core-minutes under a load that doubled each run's
+       time, about 216 core-minutes at single-run speed, so it would take 108 minutes on 2 cores
+       with perfect packing, and the second cut adds wake-up levels, power-down transients, model
+       tones and DWA devices.
+     - medium
+     - Each configuration gets its share of the cores through ``signoff run -j``, and a command
+       bench starts its further simulations only on the tokens of a pool, so no more simulations
+       run than there are cores. The level, residue, start-up and cdac decks and the model's block
+       runs were made cheaper by their set-ups with every judged figure kept (the levels kept
+       every word), the layout fault reruns the model's coefficient run in place of the residue
+       deck, and CI prints the CPU of every bench, whose budget doc/failures/level_time.rst gives.
+       The level could not be cut below 370 s at full load without changing words, so the
+       budgets add up to 313.5 core-minutes, over the 200 of the plan, and the targets of 240
+       core-minutes and 45 minutes on 8 cores are missed.
+     - the CPU and wall time printed by ``.ci/run``: 278.4 core-minutes and 2974 s on 8 cores
+       in the clean-clone run of revision 630b4b2, at most 8 simulators alive at once.

@@ -1,163 +1,427 @@
-Whole-converter level time
-==========================
+CI time
+=======
 
-One whole-converter level (reset, then 8.4 conversions, six words kept) was budgeted at 5 CPU
-minutes on one thread. It met the budget only on an idle machine.
+The clean-clone CI of revision 5a22787 was green, but it took 78.8 minutes of wall time and 528
+core-minutes of CPU on 8 cores, with a load average above 20 for most of the run. On a 2-core
+machine the same work would have passed the 120-minute limit of CI.
 
 Cause
 -----
 
-The flattened macro has about 2,900 circuit equations, most of them from the 53 swdrv drivers,
-the CDAC switches and the two ring amplifiers, all BSIM4 devices. The transient takes about 2,400
-timepoints per microsecond with three Newton iterations each, and device evaluation dominates
-every iteration. Measured on this machine, one thread each:
+signoff filled every core with benches in each of the two configurations, which ran side by side,
+and every transfer bench started three to five simulations of its own beside them. Up to about
+twenty simulations shared eight cores, and each took about twice its CPU alone. The set-ups also
+spent time where nothing was read:
 
-.. list-table::
-   :header-rows: 1
-
-   * - Run
-     - CPU time
-   * - 1 us, print step 0.1 ns (which caps the internal step at 0.1 ns)
-     - 102 s
-   * - 1 us, print step 1 ns
-     - 35 s
-   * - 1 us, print step 1 ns, KLU solver
-     - 32 s
-   * - one level of 8.5 us, alone beside two other simulations
-     - 227 s
-   * - one of the five transfer_tt levels, run together beside three other simulations
-       (``signoff sim signoff/rigshape.toml transfer_tt --corner tt``)
-     - 464 s
-   * - transfer_tt in the CI run of ``signoff run signoff/rigshape.toml``, beside every other bench
-     - 502 s
+- A print step caps the internal step of ngspice unless a larger TMAX is given, so the levels ran
+  at 1 ns and the cdac bench and the weights deck at 0.1 ns through long quiet stretches.
+- The sparse solver's factorisation took a quarter of the long runs.
+- The quadrature pair that paced the residue and start-up windows let the step swing between 16
+  and 30 ps, and about half of its steps were rejected.
+- The model's coefficient run clocked a stage-2 comparator whose decisions it never used, and its
+  noise deck solved and swept the whole residue stage for each of four small terms.
+- The planted layout fault reran the whole residue deck at three corners (1,705 s in that run).
 
 Fix
 ---
 
-The level decks use a 1 ns print step, so the internal step follows the truncation error and not
-the print grid, and they stop once the sixth word has left the control. That brought a level
-alone under the budget. Under a full load of eight or more simulations the CPU time of one level
-still doubles, because the runs share caches and memory bandwidth. The remaining lever is the
-device count of the swdrv bank, which is not changed in this cut.
+Each configuration gets its own share of the cores through ``signoff run -j``, and a command bench,
+which signoff counts as one run, starts its further simulations only on the tokens of a pool (lock
+files that the Makefile sets aside, taken with flock). On eight cores the drawn stage takes one
+core, the pool one and the converter six, so that each of the converter's three faults keeps two.
+On fewer than four cores the configurations run one after the other with every core and without a
+pool. The set-ups were changed as listed below. Every figure that a row judges was checked against
+a run before the change, and the levels kept every word and decision.
 
-Bench times in CI
+.. list-table:: CPU of one run at tt, no mismatch, one thread
+   :header-rows: 1
+   :widths: 22 40 14 14
+
+   * - Run
+     - Change
+     - Before (s)
+     - After (s)
+   * - whole-converter level
+     - step cap 5 ns in place of the 1 ns print step, KLU, only the vectors that the measures read
+       saved, no raw file (words identical at -0.9, 0 and +0.9 FS, power within 0.02 %)
+     - 561 and 639
+     - 391 and 408
+   * - phases at ss
+     - the same level deck
+     - 237
+     - 151
+   * - residue deck
+     - four-phase pacing with a 10 V offset, KLU, then truncation tolerance 20 outside the windows
+       with the pacing raised from 3.25 to 4.9 GHz (settle_error_mv 0.4619 to 0.4577 mV, a 1.94141
+       to 1.94108, window_step_ps 29.6)
+     - 612
+     - 165
+   * - start-up deck
+     - the same, and the normal start not paced (settle_error_mv 0.2424 to 0.2659 mV)
+     - 368
+     - 126
+   * - cdac bench
+     - step cap 1 ns in place of the 0.1 ns print step (decisions unchanged,
+       cdac2_parasitic_pct 0.7941 to 0.7948 %)
+     - 282
+     - 35
+   * - model's coefficient run
+     - stage-2 comparator held in reset, KLU, ended after the last read (G within 0.002 %, a within
+       0.00006, offset within 3 uV at tt and ss)
+     - 187
+     - 91
+   * - model's weights and noise decks
+     - 1 ns step at reltol 1e-4 in place of a 0.1 ns cap, sampling and sharing terms on a circuit
+       of their own (weights within 2 uV, noise terms unchanged)
+     - 26
+     - 6
+   * - logic bench
+     - Verilator's C++ built without optimisation (build 92 to 49 s, run 1 to 8 s)
+     - 93
+     - 57
+   * - layout fault of the drawn stage, three runs in CI
+     - aimed at the coefficient row, now taken from the model's coefficient run in place of the
+       residue deck
+     - 1705 (wall, revision 5a22787)
+     - 260 (revision 630b4b2)
+
+The figures of one row were measured beside the same number of other runs. On this machine the
+CPU of a run grows with the runs beside it: a level took 265 s with one other simulation alive and
+330 to 350 s with seven, so the budgets below are those of a full machine, and a run on a
+2-core machine takes less.
+
+The device count of the swdrv bank was not cut. Each driver is two inverters of two transistors,
+the least that gives a switch both gate phases from one logic line through a transistor driver,
+and every line uses both outputs except the two comparator clocks, which still need two stages to
+keep their polarity. A level is about 520 transistors, 212 of them in the bank. Two solver levers
+were tried on the level and not taken, because they changed words: device bypass (bypass=1, 11 %
+less CPU) and a truncation tolerance above the 1 that ngspice forces on a deck with XSPICE
+devices (xtrtol 3 and 7, 26 to 36 % less). A smooth clock in place of the pulse source, which
+removes its breakpoints, kept every word but saved only 4 %, so the pulse source stays.
+
+Sharing the cores
 -----------------
 
-Wall time of each run in the clean-clone CI run of revision ed32b39 (``.ci/run``, 3572 s in all on
-8 cores), from the time each deck or command log was written to the last write in its folder
-under build/signoff/NAME/spec (the faults under build/signoff/NAME/faults). Both configurations
-ran side by side. signoff ran eight runs at a time in each configuration, and a transfer run
-starts three to five simulations of its own; the load average read 21.5 thirty minutes into the
-run, so every run here is slower than alone. The spec check of signoff/rigshape.toml took
-3107 s and its faults check 436 s; the spec check of signoff/residue.toml took 714 s and its
-faults check 1321 s, beside the rigshape benches. The faults of signoff/rigshape.toml start only
-when every bench has ended, and signoff runs each fault two runs at a time.
+In the clean-clone CI run of revision 630b4b2 on 8 cores the load average read 5.9 on the mean
+of 294 samples taken every 10 s and 8.5 at its peak, and at most 8 simulators and
+layout tools were alive at once (``.ci/run`` counts them by name). The same run under the old
+scheme, revision 5a22787, read above 20 for most of its time.
 
-.. list-table::
+Budgets
+-------
+
+The table gives the CPU of every bench, block run and fault in the clean-clone CI run of revision
+630b4b2, from ``scripts/cpu_table.tcl`` on its record of ngspice runs and the CPU that each command
+bench prints (user and system time, children included). No more simulations ran than there were
+cores, but every core was busy, so each figure is that of a full machine. A block run is counted
+in its command bench's CPU and listed beside it. The budget of a run is the larger of its longest
+run and 1.1 times its mean, rounded up to 10 s. The last row holds what is not a bench: the builds,
+the project's own tests, the fault copies' builds and signoff's own checks (lock, DRC, LVS and
+extraction), taken as the whole run's CPU less the benches.
+
+.. list-table:: CPU in the CI run of revision 630b4b2, and budgets
    :header-rows: 1
+   :widths: 12 40 8 10 10 10 10
 
-   * - Configuration, bench
+   * - Configuration
+     - Bench, block run or fault
      - Runs
+     - CPU (s)
      - Longest run (s)
-     - Mean run (s)
-     - First start to last end (s)
-   * - rigshape, residue
-     - 9
-     - 1306
-     - 785
-     - 1998
-   * - rigshape, startup
+     - Budget a run (s)
+     - Budget (s)
+   * - residue
+     - coefficient
      - 3
-     - 740
-     - 714
-     - 749
-   * - rigshape, transfer_tt (block runs, trim, 5 levels, model levels)
+     - 273
+     - 93
+     - 110
+     - 330
+   * - residue
+     - coefficient, block run residue
+     - 3
+     - 273
+     - 93
+     - in the bench's
+     - 
+   * - residue
+     - fault summing_node_beside_output, coefficient
+     - 3
+     - 260
+     - 92
+     - 100
+     - 300
+   * - residue
+     - fault summing_node_beside_output, coefficient, block run residue
+     - 3
+     - 260
+     - 92
+     - in the bench's
+     - 
+   * - residue
+     - residue
+     - 3
+     - 814
+     - 276
+     - 300
+     - 900
+   * - rigshape
+     - cdac
+     - 3
+     - 103
+     - 35
+     - 40
+     - 120
+   * - rigshape
+     - comparator
+     - 3
+     - 189
+     - 67
+     - 70
+     - 210
+   * - rigshape
+     - fault cres1_alternation, logic
      - 1
-     - 1689
-     - 1689
-     - 1689
-   * - rigshape, transfer (3 corners, 2 seeds, block runs, trim, 3 levels each)
+     - 48
+     - 48
+     - 60
+     - 60
+   * - rigshape
+     - fault msb_unit_short, model
+     - 9
+     - 756
+     - 99
+     - 100
+     - 900
+   * - rigshape
+     - fault msb_unit_short, model, block run comparators
+     - 9
      - 6
-     - 1694
-     - 1591
-     - 2192
-   * - rigshape, model (block runs, trim, 16 model records)
+     - 1
+     - in the bench's
+     - 
+   * - rigshape
+     - fault msb_unit_short, model, block run noise
      - 9
-     - 389
-     - 264
-     - 922
-   * - rigshape, logic (Verilator build and run)
-     - 1
-     - 105
-     - 105
-     - 105
-   * - rigshape, reset
-     - 1
-     - 1
-     - 1
-     - 1
-   * - rigshape, flow (OpenROAD, 2 cores)
-     - 1
-     - 419
-     - 419
-     - 419
-   * - rigshape, comparator
+     - 30
+     - 4
+     - in the bench's
+     - 
+   * - rigshape
+     - fault msb_unit_short, model, block run residue
+     - 9
+     - 564
+     - 79
+     - in the bench's
+     - 
+   * - rigshape
+     - fault msb_unit_short, model, block run weights
+     - 9
+     - 21
      - 3
-     - 84
-     - 74
-     - 191
-   * - rigshape, cdac
+     - in the bench's
+     - 
+   * - rigshape
+     - fault precharge_on_wrong_node, comparator
      - 3
-     - 161
-     - 154
-     - 161
-   * - rigshape, phases
+     - 171
+     - 61
+     - 70
+     - 210
+   * - rigshape
+     - flow
+     - 1
+     - 558
+     - 558
+     - 620
+     - 620
+   * - rigshape
+     - logic
+     - 1
+     - 53
+     - 53
+     - 60
+     - 60
+   * - rigshape
+     - model
+     - 9
+     - 905
+     - 111
+     - 120
+     - 1080
+   * - rigshape
+     - model, block run comparators
+     - 9
+     - 5
+     - 1
+     - in the bench's
+     - 
+   * - rigshape
+     - model, block run noise
+     - 9
+     - 30
+     - 4
+     - in the bench's
+     - 
+   * - rigshape
+     - model, block run residue
+     - 9
+     - 712
+     - 89
+     - in the bench's
+     - 
+   * - rigshape
+     - model, block run weights
+     - 9
+     - 22
+     - 3
+     - in the bench's
+     - 
+   * - rigshape
+     - phases
      - 2
-     - 177
+     - 309
+     - 155
      - 170
-     - 177
-   * - rigshape, fault msb_unit_short (model)
-     - 9
-     - 115
-     - 87
-     - 432
-   * - rigshape, fault cres1_alternation (logic)
+     - 340
+   * - rigshape
+     - phases, block run level
+     - 2
+     - 308
+     - 155
+     - in the bench's
+     - 
+   * - rigshape
+     - reset
      - 1
-     - 62
-     - 62
-     - 62
-   * - rigshape, fault precharge_on_wrong_node (comparator)
+     - 1
+     - 1
+     - 10
+     - 10
+   * - rigshape
+     - residue
+     - 9
+     - 2389
+     - 276
+     - 300
+     - 2700
+   * - rigshape
+     - startup
      - 3
-     - 46
-     - 41
-     - 77
-   * - residue, residue (spec check)
+     - 554
+     - 189
+     - 210
+     - 630
+   * - rigshape
+     - transfer_tt
+     - 1
+     - 1976
+     - 1976
+     - 2180
+     - 2180
+   * - rigshape
+     - transfer_tt, block run comparators
+     - 1
+     - 1
+     - 1
+     - in the bench's
+     - 
+   * - rigshape
+     - transfer_tt, block run level
+     - 5
+     - 1875
+     - 394
+     - in the bench's
+     - 
+   * - rigshape
+     - transfer_tt, block run noise
+     - 1
+     - 4
+     - 4
+     - in the bench's
+     - 
+   * - rigshape
+     - transfer_tt, block run residue
+     - 1
+     - 92
+     - 92
+     - in the bench's
+     - 
+   * - rigshape
+     - transfer_tt, block run weights
+     - 1
      - 3
-     - 712
-     - 698
-     - 712
-   * - residue, fault summing_node_beside_output (residue)
      - 3
-     - 1314
-     - 1286
-     - 1314
+     - in the bench's
+     - 
+   * - rigshape
+     - transfer
+     - 6
+     - 7232
+     - 1275
+     - 1330
+     - 7980
+   * - rigshape
+     - transfer, block run comparators
+     - 6
+     - 4
+     - 1
+     - in the bench's
+     - 
+   * - rigshape
+     - transfer, block run level
+     - 18
+     - 6670
+     - 402
+     - in the bench's
+     - 
+   * - rigshape
+     - transfer, block run noise
+     - 6
+     - 22
+     - 4
+     - in the bench's
+     - 
+   * - rigshape
+     - transfer, block run residue
+     - 6
+     - 516
+     - 90
+     - in the bench's
+     - 
+   * - rigshape
+     - transfer, block run weights
+     - 6
+     - 15
+     - 3
+     - in the bench's
+     - 
+   * - both
+     - builds, the project's own tests, fault builds and signoff's own checks
+     - 1
+     - 115
+     - 115
+     - 180
+     - 180
 
-The levers taken at this stage were the faults aimed at the shortest bench that shows them, block
-runs inside the command benches that simulate only the periods they need, and, in revision
-4c18539, the coefficient run at the default tolerance and a 5 ns print step (124 s of CPU in place
-of 210 s at tt, each beside two other runs).
+The budgets add up to 313.5 core-minutes, against the 200 core-minutes that the plan allows for
+everything that ``.ci/run`` does, and the run used 278.4 core-minutes, against a target of 240. Both
+are missed, and so is the target of 45 minutes of wall time on 8 cores (2974 s in that run). The
+whole-converter levels are the gap: 23 levels in the transfer benches took 142.4 core-minutes,
+about 370 s each at full load. A level could only be made cheaper still by a set-up that
+changes its words (see above), or by fewer transistors, and neither was taken. The critical path
+of the wall time is the serial part of the transfer benches and the nine model runs of the
+MSB fault, which signoff runs two at a time after every bench has ended.
 
-Earlier runs: the clean-clone ``.ci/run`` of revision 8984690 took 5706 s (95.1 minutes), 3984 s
-in the rigshape spec check and 1679 s in its faults check, where the nine model runs of the MSB
-fault took 337 s each on average (1674 s from first start to last end). The run of revision
-4c18539 took 5479 s in ``make test`` (91.3 minutes in all), but the residue bench at ff seed 3 and
-the three runs of the planted layout fault passed the default 30-minute time-out under its load,
-so both configurations ended SIGNOFF FAIL. The residue and start-up benches have allowed 60
-minutes a run since revision 79aacd4; in the run of ed32b39 above the longest of them took 1314 s.
+Earlier runs
+------------
 
-The clean-clone ``.ci/run`` of revision 6938799, from a temporary folder with upper-case letters
-(doc/failures/cosim_path_case.rst), took 4370 s (72.8 minutes) and ended SIGNOFF PASS in both
-configurations with 169 passed, 0 failed, and the same figures as the run above. Its spec check of
-signoff/rigshape.toml took 3713 s and its faults check 619 s; the faults check of
-signoff/residue.toml took 1678 s, and the longest of the layout fault's three residue runs took
-1670 s, 130 s short of the former 30-minute limit.
+The clean-clone ``.ci/run`` of revision 5a22787 took 78.8 minutes and 528 core-minutes on 8
+cores. That of revision ed32b39 took 3572 s, that of 8984690 5706 s and that of 6938799 4370 s, all
+with both configurations side by side and eight runs at a time in each. In the run of 4c18539 the
+residue bench at ff seed 3 and the three runs of the layout fault passed the default 30-minute
+time-out under that load, which is why the residue and start-up benches allow 60 minutes a run.
+The clean-clone run of revision ec0944d, the first under the scheme above, passed every item of
+both configurations (SIGNOFF PASS, 191 passed, 0 failed) in 3271 s and 273.7 core-minutes, but
+exited 1 because its cost table could not read the line that GNU time writes before the record of
+a run that fails on purpose in a test. The table now passes over that line.

@@ -26,29 +26,33 @@ and two alternating C_RES1 sets and fed back, giving NTF = (1 - 1.949 z^-1 + z^-
 
 ## Results
 
-Every figure below comes from the run of `.ci/run` on a clean clone of revision ed32b39:
-`signoff run signoff/rigshape.toml` and `signoff run signoff/residue.toml` ran side by side and
-both ended SIGNOFF PASS. The project's own tests ended 166 passed, 0 failed. The whole `.ci/run`
-took 3572 s (59.5 minutes) of wall time on 8 cores, almost all of it in `make test`. The residue
+Every figure below comes from the run of `.ci/run` on a clean clone of revision 630b4b2 unless it
+names another run: `signoff run signoff/rigshape.toml` and `signoff run signoff/residue.toml` ran
+side by side and both ended SIGNOFF PASS. The project's own tests ended 191 passed, 0 failed. The
+whole `.ci/run` took 2974 s (49.6 minutes) of wall time and 278.4 core-minutes of CPU on 8 cores,
+with at most 8 simulators alive at once (load average 5.9 on the mean, 8.5 at its peak). That
+misses the targets of 45 minutes and 240 core-minutes, and the per-bench budgets add up to 313.5
+core-minutes, over the 200 that the plan allows, because the 23 whole-converter levels take about
+370 s of CPU each at full load (doc/failures/level_time.rst). The residue
 stage is drawn (layout/residue.tcl), and every bench that holds it (residue, startup, both transfer
 benches and the model's coefficient run) simulates its extracted netlist; the CDACs, comparators
 and drivers around it are schematic. "Seeds" are the fixed mismatch seeds of the row. Model figures
 come from the real-number model in Verilator (model/), whose parameters come from block runs of the
 same corner and seed inside the bench. Its noise terms are estimates from .noise. Only a last line
 of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` would mean that every failed item
-stands in signoff/pending. doc/failures/level_time.rst gives the time of each bench in that run and
-the earlier runs that timed out.
+stands in signoff/pending. doc/failures/level_time.rst gives the CPU and budget of each bench in
+that run and the earlier runs.
 
 | Row | Limit | Result | Bench, corners, netlist |
 |---|---|---|---|
-| settling | at most 2 mV | 0.28 to 0.62 mV | residue, tt ss ff, 3 seeds each, extracted |
+| settling | at most 2 mV | 0.28 to 0.61 mV | residue, tt ss ff, 3 seeds each, extracted |
 | stability_differential | at most 1 mV | 0.0027 to 0.36 mV | residue, tt ss ff, 3 seeds each, extracted |
 | stability_common_mode | at most 2 mV | 0.0082 to 0.4 mV | residue, tt ss ff, 3 seeds each, extracted |
-| coefficient_a | 1.9198 to 1.9782 | 1.9380 to 1.9417 | residue, tt ss ff, 3 seeds each, extracted |
-| startup | at most 2 mV | 0.10 to 0.25 mV | startup, tt ss ff, extracted |
+| coefficient_a | 1.9198 to 1.9782 | 1.9378 to 1.9419 | residue, tt ss ff, 3 seeds each, extracted |
+| startup | at most 2 mV | 0.10 to 0.28 mV | startup, tt ss ff, extracted |
 | transfer_typical_monotonic | 0 | 0 | transfer_tt, tt, extracted |
 | transfer_typical_linearity | at most 1.5 LSB | 0.27 LSB | transfer_tt, tt, extracted |
-| transfer_corners | at most 2 LSB | 0.016 to 0.312 LSB | transfer, tt ss ff, 2 seeds each, extracted |
+| transfer_corners | at most 2 LSB | 0.016 to 0.352 LSB | transfer, tt ss ff, 2 seeds each, extracted |
 | analog_power | at most 120 uW | 44.1 uW | transfer_tt, tt, extracted |
 | analog_power_stretch | at most 70 uW | 44.1 uW | transfer_tt, tt, extracted |
 | model_agreement | at most 1 LSB | 0.35 LSB | transfer_tt, tt: model against extracted |
@@ -59,37 +63,38 @@ the earlier runs that timed out.
 | flow_violations | 0 | 0 | flow: OpenROAD flow of control.sv, sky130hd |
 | flow_setup_slow, flow_hold_slow | at least 0 ns | 2.346 and 0.293 ns | flow, slow corner, 5 % derate |
 | flow_setup_fast, flow_hold_fast | at least 0 ns | 6.488 and 0.100 ns | flow, fast corner, 5 % derate |
-| settling (drawn stage) | at most 2 mV | 0.38 to 0.46 mV | residue in signoff/residue.toml, tt ss ff, extracted |
-| coefficient_a_drawn | 1.9198 to 1.9782 | 1.9377 to 1.9414 | residue in signoff/residue.toml, tt ss ff, extracted |
+| settling (drawn stage) | at most 2 mV | 0.37 to 0.46 mV | residue in signoff/residue.toml, tt ss ff, extracted |
+| coefficient_a_drawn | 1.9198 to 1.9782 | 1.9383 to 1.9416 | coefficient (the model's coefficient run) in signoff/residue.toml, tt ss ff, extracted |
 
 Project rows: the end-point span of the transfer runs lies within 32 codes of 14746 (0.9 codes
 in transfer_tt, 0.1 to 5.1 codes in transfer), the stage-2 codes at +-0.9 FS stay within 1 to 62
-(16 to 56 seen), cm_carry is at most 0.5 (0.150 to 0.181 in residue), both comparators and both CDACs
+(16 to 56 seen), cm_carry is at most 0.5 (0.151 to 0.184 in residue), both comparators and both CDACs
 decide every step (0 failures), the CDAC2 top-plate parasitic is 0.69 to 0.93 % of C2 (at most
-3.5 %), the solver step over the measured windows is 30.2 to 30.8 ps (at most 50 ps) in the residue and
-start-up benches, and the smallest gap from a phase line's break to a conflicting make is 10,859 ps and 12,457 ps at ss and ff
+3.5 %), the solver step over the measured windows is 29.6 to 30.2 ps (at most 50 ps) in the residue and
+start-up benches, and the smallest gap from a phase line's break to a conflicting make is 10,858 ps and 12,457 ps at ss and ff
 (at least 100 ps, phases bench). The planted faults were caught: the StrongARM precharge fault by
-comparator_decisions, the CDAC1 MSB drawn a unit short by sndr (46.5 to 46.9 dB), the C_RES1
+comparator_decisions, the CDAC1 MSB drawn a unit short by sndr (46.5 to 47.0 dB), the C_RES1
 alternation on the wrong period by logic_bench (phase check), and the summing-node strap in the
 layout by coefficient_a_drawn.
 
 The model at each corner and seed takes G, a, k1, the residue-stage offset and the stage-2 step
-from a four-conversion run of the residue bench, the six stage-1 weights from a deck of both
+from a four-conversion run of the residue bench's netlist with the stage-2 comparator held in
+reset, the six stage-1 weights from a deck of both
 CDAC1 halves, and seven noise terms from .noise (doc/failures/noise_operating_point.rst gives the
 DC points). The G trim (scripts/trim.tcl) on the model's DC staircase picked gain_coefficient
-854 to 864, and every transistor row used the value of its own corner and seed. Over the nine model
-runs the largest in-band terms were the ring amplifiers (2.6e-08 to 4.6e-08 V^2, mostly flicker noise of
-their first inverters) and CDAC1 sampling (1.1e-09 to 6.0e-09 V^2). The frozen auto-zero noise of C_AZ
-read -1.2e-09 to 3.9e-09 V^2, and it and the comparator and C_RES terms lay within the resolution of one
+854 to 865, and every transistor row used the value of its own corner and seed. Over the nine model
+runs the largest in-band terms were the ring amplifiers (2.6e-08 to 4.7e-08 V^2, mostly flicker noise of
+their first inverters) and CDAC1 sampling (1.1e-09 to 6.1e-09 V^2). The frozen auto-zero noise of C_AZ
+read -0.9e-09 to 3.7e-09 V^2, and it and the comparator and C_RES terms lay within the resolution of one
 record, a few 1e-9 V^2. With
-every noise term off the model reads 78.8 to 85.4 dB, so noise sets the SNDR, and the 72 dB stretch row
+every noise term off the model reads 78.7 to 85.7 dB, so noise sets the SNDR, and the 72 dB stretch row
 would need the ring-amplifier noise power cut to about a quarter. No stage-2 top or bottom code was seen at
 +-0.9 FS or in the tone with 3 sigma stage-1 comparator offsets (overload_count 0). In transfer_tt
 the model's levels (means of 256 conversions) lay within 0.35 LSB of the transistor averages, against
 a bound of 0.42 LSB for the shaped stage-2 error that a four-conversion average keeps, and the
 model replaying the transistor's decisions and fed-back errors reproduced the residue-stage output
-within 2.3 mV. The corner transfer benches print the same comparison (0.21 to 1.13 LSB,
-3.0 to 29.7 mV); there the block runs draw their own mismatch from the seed, so the CDAC1
+within 2.3 mV. The corner transfer benches print the same comparison (0.18 to 1.11 LSB,
+3.3 to 28.8 mV); there the block runs draw their own mismatch from the seed, so the CDAC1
 weights of the model are not those of the whole-converter deck, and no row judges it.
 
 The control (rtl/control.sv) routes in sky130hd with 728 cells on 16,000 um2 of core.

@@ -22,6 +22,10 @@ residue stage settling, error-feedback coefficients and common-mode carry
 * largest error varies by under 10 % over a cycle, so steps stay even and are not rejected. A
 * quadrature pair without the offset swung between 16 and 30 ps and had half its steps rejected.
 .param pace_from=190n period={32*T} pace_start={21*T + pace_from - 2n} pace_end={29*T + 2n}
+* A step of about a whole number of pacing periods sees the sine as a slow wave and is kept, so
+* the pulse puts a breakpoint where the pacing starts, after which ngspice restarts below 0.1 ns.
+vpacebreak pace_break 0 pulse(0 1 {pace_start} 0.5n 0.5n 1n {period})
+rpacebreak pace_break 0 1k
 bpace pace 0 v = max(0, min(1, min((time - period*floor(time/period) - pace_start)/2e-9,
 + (pace_end - time + period*floor(time/period))/2e-9)))
 bpace0 pace0 0 v = 10 + v(pace)*sin(2*pi*4.9e9*time)

@@ -16,6 +16,9 @@ residue stage after a slow supply ramp, against a normal start
 * offset makes the charge term set each capacitor's truncation tolerance, so steps stay even and
 * are not rejected. The normal start is not paced, because only its last sample is read.
 .param pace_from=190n pace_start={t0 + 53*T + pace_from - 2n} pace_end={t0 + 61*T + 2n}
+* a breakpoint where the pacing starts, as in the residue deck
+vpacebreak pace_break 0 pulse(0 1 {pace_start} 0.5n 0.5n 1n)
+rpacebreak pace_break 0 1k
 bpace pace 0 v = ramp*max(0, min(1, min((time - pace_start)/2e-9, (pace_end - time)/2e-9)))
 bpace0 pace0 0 v = 10 + v(pace)*sin(2*pi*4.9e9*time)
 bpace1 pace1 0 v = 10 + v(pace)*sin(2*pi*4.9e9*time + pi/4)

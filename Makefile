@@ -127,11 +127,12 @@ cm-drift: netlists rtl layout
 
 SWEEP_JOBS ?= $(shell nproc)
 
-# 30 mismatch seeds of the residue stage at tt, ss and ff, too long for CI; the page is committed
+# 30 mismatch seeds of the residue stage at tt, ss, ff and the crossing ff_1v71_m20c, too long for
+# CI; the page is committed
 mismatch: netlists rtl layout
 	@rm -rf build/mismatch && mkdir -p build/mismatch
 	@# a missed row is recorded, not a stop; the table script fails on any run without its figures
-	@for corner in tt ss ff; do \
+	@for corner in tt ss ff ff_1v71_m20c; do \
 	    echo "signoff sim signoff/rigshape.toml residue --corner $$corner --samples 30"; \
 	    signoff sim -j $(SWEEP_JOBS) signoff/rigshape.toml residue --corner $$corner --samples 30 --out build/mismatch/$$corner \
 	        > build/mismatch/$$corner.log 2>&1; \

@@ -20,7 +20,7 @@ if {![string is integer -strict $seeds] || $seeds < 2} {
     fail "seed count '$seeds' is not an integer of 2 or more"
 }
 set record [lindex $argv 0]
-set corners {tt ss ff}
+set corners {tt ss ff ff_1v71_m20c}
 set figures {a k1 gain settle_error_mv settle_time_ns tail_pp_mv cm_tail_pp_mv}
 set root [file dirname $script_dir]
 
@@ -59,10 +59,10 @@ puts "===================================="
 puts ""
 puts "This page is written by \`\`make mismatch\`\` (scripts/mismatch_table.tcl) from the runs in"
 puts "$record, made by \`\`signoff sim signoff/rigshape.toml residue --corner CORNER --samples 30\`\`"
-puts "at tt, ss and ff. Each run is the residue bench with its own fixed mismatch seed. Sigma is the"
-puts "sample standard deviation. The residue stage in every run is the extracted netlist of the drawn"
-puts "stage; the cells around it in the bench are schematic, which is why signoff's row lines below say"
-puts "\"on the schematic\"."
+puts "at tt, ss and ff and at ff_1v71_m20c, which is ff with the supply at 1.71 V and -20 C. Each run is"
+puts "the residue bench with its own fixed mismatch seed. Sigma is the sample standard deviation. The"
+puts "residue stage in every run is the extracted netlist of the drawn stage; the cells around it in the"
+puts "bench are schematic, which is why signoff's row lines below say \"on the schematic\"."
 puts ""
 foreach corner $corners {
     set title "Corner $corner, $samples($corner) seeds"

@@ -76,7 +76,7 @@ test figures-garbled "a figure that is not a number fails" -body {
 
 # the page writer on a record of two seeds a corner
 proc fake_record {folder drop} {
-    foreach corner {tt ss ff} {
+    foreach corner {tt ss ff ff_1v71_m20c} {
         foreach sample {1 2} value {1.94 1.96} {
             set text ""
             foreach name {a k1 gain settle_error_mv settle_time_ns tail_pp_mv cm_tail_pp_mv} {

@@ -26,146 +26,146 @@ Bench residue
      - settle_time_ns
      - window_step_ps
    * - ff_1v71_85c
-     - 1.0392
-     - 0.070825
-     - 0.01227
-     - 1.933
-     - 1.0855
-     - 15.817
-     - 0.21053
-     - 174.74
-     - 32.114
+     - 0.56519
+     - 0.0031588
+     - 0.010604
+     - 1.943
+     - 1.0724
+     - 15.82
+     - 0.23034
+     - 54.377
+     - 29.576
    * - ff_1v89_m20c
-     - 7.527
-     - 2.3908
-     - 0.12293
-     - 1.8739
-     - 1.0706
-     - 15.755
-     - 0.17913
-     - 227.8
-     - 30.795
+     - 0.26971
+     - 0.003151
+     - 0.0072263
+     - 1.9437
+     - 1.0701
+     - 15.832
+     - 0.19284
+     - 47.18
+     - 29.571
    * - ff_highrc_1v71_85c
-     - 4.9594
-     - 0.78249
-     - 0.016899
-     - 1.8843
-     - 1.1022
-     - 15.841
-     - 0.15854
-     - 214.13
-     - 30.866
+     - 0.65343
+     - 0.0034721
+     - 0.010131
+     - 1.9314
+     - 1.0642
+     - 15.856
+     - 0.16404
+     - 96.253
+     - 29.576
    * - fs_1v71_85c
-     - 0.5363
-     - 0.022428
-     - 0.13865
-     - 1.9403
-     - 1.0725
-     - 15.855
-     - 0.19728
-     - 104.04
-     - 30.152
+     - 0.56122
+     - 0.0083466
+     - 0.054271
+     - 1.9402
+     - 1.0714
+     - 15.848
+     - 0.18402
+     - 53.475
+     - 29.577
    * - fs_1v71_m20c
-     - 0.36702
-     - 0.093525
-     - 0.4314
-     - 1.9415
-     - 1.0725
-     - 15.869
-     - 0.19378
-     - 74.104
-     - 30.795
-   * - fs_1v89_85c
-     - 0.57619
-     - 0.0030289
-     - 0.031233
-     - 1.9391
-     - 1.0711
-     - 15.863
-     - 0.17717
-     - 113.75
-     - 30.795
-   * - fs_1v89_m20c
-     - 0.52506
-     - 0.0097835
-     - 0.062268
+     - 0.36701
+     - 0.02515
+     - 0.17843
      - 1.9412
-     - 1.0707
-     - 15.88
-     - 0.17113
-     - 78.524
-     - 31.253
+     - 1.072
+     - 15.863
+     - 0.18257
+     - 56.217
+     - 29.569
+   * - fs_1v89_85c
+     - 0.61252
+     - 0.0032354
+     - 0.012142
+     - 1.9397
+     - 1.0696
+     - 15.863
+     - 0.1812
+     - 41.514
+     - 29.577
+   * - fs_1v89_m20c
+     - 0.51948
+     - 0.0035339
+     - 0.011155
+     - 1.9407
+     - 1.0701
+     - 15.878
+     - 0.1787
+     - 36.412
+     - 29.577
    * - sf_1v71_85c
-     - 0.4037
-     - 0.0060699
-     - 0.026167
-     - 1.9395
-     - 1.0722
+     - 0.455
+     - 0.006479
+     - 0.0094784
+     - 1.9399
+     - 1.0699
      - 15.864
-     - 0.16071
-     - 115.71
-     - 30.265
+     - 0.16245
+     - 51.32
+     - 29.569
    * - sf_1v71_m20c
-     - 0.51449
-     - 0.064643
-     - 0.12801
-     - 1.9414
-     - 1.0709
-     - 15.877
-     - 0.17436
-     - 91.374
-     - 30.796
+     - 0.5063
+     - 0.022254
+     - 0.077668
+     - 1.9403
+     - 1.0697
+     - 15.87
+     - 0.18435
+     - 66.534
+     - 29.575
    * - sf_1v89_85c
-     - 0.37853
-     - 0.0051936
-     - 0.0076577
-     - 1.9388
-     - 1.0705
+     - 0.38495
+     - 0.0055489
+     - 0.0084092
+     - 1.939
+     - 1.0696
      - 15.861
-     - 0.12967
-     - 99.504
-     - 30.152
+     - 0.15296
+     - 39.441
+     - 29.57
    * - sf_1v89_m20c
-     - 0.4187
-     - 0.020557
-     - 0.037825
-     - 1.9408
-     - 1.0693
-     - 15.879
-     - 0.14231
-     - 88.196
-     - 30.795
+     - 0.41493
+     - 0.0078659
+     - 0.0085269
+     - 1.9399
+     - 1.0682
+     - 15.876
+     - 0.15254
+     - 33.898
+     - 29.572
    * - ss_1v71_85c
-     - 0.41004
-     - 0.042747
-     - 0.19789
-     - 1.9377
-     - 1.069
-     - 15.889
-     - 0.1596
-     - 81.9
-     - 30.265
+     - 0.41559
+     - 0.018711
+     - 0.18892
+     - 1.9375
+     - 1.068
+     - 15.887
+     - 0.15787
+     - 60.241
+     - 29.577
    * - ss_lowrc_1v89_m20c
-     - 0.49032
-     - 0.13211
-     - 0.39753
-     - 1.9508
-     - 1.0757
-     - 15.877
-     - 0.20692
-     - 34.618
-     - 30.795
+     - 0.46415
+     - 0.068091
+     - 0.28613
+     - 1.95
+     - 1.076
+     - 15.874
+     - 0.21061
+     - 19.635
+     - 29.577
 
 signoff's verdicts on the rows of this bench:
 
 ::
 
-   row settling, missed on the schematic: 7.52697 mV (at most 2) at ff_1v89_m20c; 13 values from 0.36702 to 7.527, 2 outside
-   row stability_differential, missed on the schematic: 2.39076 mV (at most 1) at ff_1v89_m20c; 13 values from 0.0030289 to 2.3908, 1 outside
-   row stability_common_mode, met on the schematic: 0.431398 mV (at most 2) at fs_1v71_m20c; 13 values from 0.0076577 to 0.4314
-   row coefficient_a, missed on the schematic: 1.8739 (at least 1.9198, at most 1.9782) at ff_1v89_m20c; 13 values from 1.8739 to 1.9508, 2 outside
-   row common_mode_carry, met on the schematic: 0.210528 (at most 0.5) at ff_1v71_85c; 13 values from 0.12967 to 0.21053
-   row residue_solver_step, met on the schematic: 32.1144 ps (at most 50) at ff_1v71_85c; 13 values from 30.152 to 32.114
+   row settling, met on the schematic: 0.653434 mV (at most 2) at ff_highrc_1v71_85c; 13 values from 0.26971 to 0.65343
+   row stability_differential, met on the schematic: 0.0680908 mV (at most 1) at ss_lowrc_1v89_m20c; 13 values from 0.003151 to 0.068091
+   row stability_common_mode, met on the schematic: 0.286125 mV (at most 2) at ss_lowrc_1v89_m20c; 13 values from 0.0072263 to 0.28613
+   row coefficient_a, met on the schematic: 1.9314 (at least 1.9198, at most 1.9782) at ff_highrc_1v71_85c; 13 values from 1.9314 to 1.95
+   row common_mode_carry, met on the schematic: 0.230336 (at most 0.5) at ff_1v71_85c; 13 values from 0.15254 to 0.23034
+   row residue_solver_step, met on the schematic: 29.5772 ps (at most 50) at fs_1v71_85c; 13 values from 29.569 to 29.577
 
 Bench startup
 -------------
@@ -177,51 +177,51 @@ Bench startup
      - settle_error_mv
      - window_step_ps
    * - ff_1v71_85c
-     - 0.67305
-     - 30.85
+     - 0.2783
+     - 29.575
    * - ff_1v89_m20c
-     - 5.5635
-     - 30.795
+     - 0.088813
+     - 29.575
    * - ff_highrc_1v71_85c
-     - 2.9682
-     - 30.85
+     - 0.32706
+     - 29.575
    * - fs_1v71_85c
-     - 0.33136
-     - 30.152
+     - 0.3387
+     - 29.567
    * - fs_1v71_m20c
-     - 0.15549
-     - 30.265
+     - 0.17382
+     - 29.568
    * - fs_1v89_85c
-     - 0.28666
-     - 30.152
+     - 0.27965
+     - 29.567
    * - fs_1v89_m20c
-     - 0.29126
-     - 31.294
+     - 0.29832
+     - 29.568
    * - sf_1v71_85c
-     - 0.24591
-     - 30.265
+     - 0.2576
+     - 29.566
    * - sf_1v71_m20c
-     - 0.36478
-     - 30.265
+     - 0.43665
+     - 29.571
    * - sf_1v89_85c
-     - 0.085051
-     - 30.152
+     - 0.11171
+     - 29.569
    * - sf_1v89_m20c
-     - 0.13401
-     - 30.265
+     - 0.21282
+     - 29.565
    * - ss_1v71_85c
-     - 0.2778
-     - 30.265
+     - 0.30827
+     - 29.577
    * - ss_lowrc_1v89_m20c
-     - 0.2562
-     - 30.795
+     - 0.3233
+     - 29.566
 
 signoff's verdicts on the rows of this bench:
 
 ::
 
-   row startup, missed on the schematic: 5.56352 mV (at most 2) at ff_1v89_m20c; 13 values from 0.085051 to 5.5635, 2 outside
-   row startup_solver_step, met on the schematic: 31.2943 ps (at most 50) at fs_1v89_m20c; 13 values from 30.152 to 31.294
+   row startup, met on the schematic: 0.436652 mV (at most 2) at sf_1v71_m20c; 13 values from 0.088813 to 0.43665
+   row startup_solver_step, met on the schematic: 29.5771 ps (at most 50) at ss_1v71_85c; 13 values from 29.565 to 29.577
 
 Bench comparator
 ----------------
@@ -331,48 +331,48 @@ Bench cdac
      - cdac2_parasitic_pct
    * - ff_1v71_85c
      - 0
-     - 0.92201
+     - 0.9267
    * - ff_1v89_m20c
      - 0
-     - 0.9311
+     - 0.93097
    * - ff_highrc_1v71_85c
      - 0
-     - 0.67307
+     - 0.66976
    * - fs_1v71_85c
      - 0
-     - 0.79822
+     - 0.7988
    * - fs_1v71_m20c
      - 0
-     - 0.80184
+     - 0.80198
    * - fs_1v89_85c
      - 0
-     - 0.7922
+     - 0.75131
    * - fs_1v89_m20c
      - 0
-     - 0.79393
+     - 0.78461
    * - sf_1v71_85c
      - 0
-     - 0.7928
+     - 0.79419
    * - sf_1v71_m20c
      - 0
-     - 0.78933
+     - 0.78804
    * - sf_1v89_85c
      - 0
-     - 0.78994
+     - 0.79265
    * - sf_1v89_m20c
      - 0
-     - 0.79885
+     - 0.79195
    * - ss_1v71_85c
      - 0
-     - 0.68371
+     - 0.68535
    * - ss_lowrc_1v89_m20c
      - 0
-     - 0.95012
+     - 0.95019
 
 signoff's verdicts on the rows of this bench:
 
 ::
 
    row cdac_decisions, met on the schematic: 0 (at most 0) at ss_1v71_85c; 13 values from 0 to 0
-   row cdac2_top_parasitic, met on the schematic: 0.950117 % (at most 3.5) at ss_lowrc_1v89_m20c; 13 values from 0.67307 to 0.95012
+   row cdac2_top_parasitic, met on the schematic: 0.950187 % (at most 3.5) at ss_lowrc_1v89_m20c; 13 values from 0.66976 to 0.95019
 

@@ -26,20 +26,20 @@ namespace eval ringamp {
         MF1A nfet 2    0.15  5.2 {rail az foot1}
         MF1B nfet 2    0.15  7.1 {bridge en rail}
         MZ2N nfet 0.42 0.15  9.0 {gate2 az middle}
-        MN2  nfet 0.42 0.18 11.2 {drive_n gate2 foot2}
+        MN2  nfet 0.84 0.18 11.2 {drive_n gate2 foot2}
         MF2A nfet 2    0.15 13.1 {rail az foot2}
         MF2B nfet 2    0.15 15.0 {bridge en rail}
-        MN3  nfet 1.5  0.5  17.1 {out drive_n bridge}
+        MN3  nfet 2.5  0.5  17.1 {out drive_n bridge}
         MF3  nfet 1    0.15 19.0 {bridge amp rail}
         MZP  pfet 0.42 0.15  1.4 {gate az_b first}
         MP1  pfet 0.7  0.15  3.3 {bridge gate head1}
         MH1A pfet 4    0.15  5.2 {rail az_b head1}
         MH1B pfet 4    0.15  7.1 {bridge en_b rail}
         MZ2P pfet 0.42 0.15  9.0 {gate2 az_b middle}
-        MP2  pfet 0.6  0.15 11.2 {drive_p gate2 head2}
+        MP2  pfet 1.2  0.15 11.2 {drive_p gate2 head2}
         MH2A pfet 4    0.15 13.1 {rail az_b head2}
         MH2B pfet 4    0.15 15.0 {bridge en_b rail}
-        MP3  pfet 2    0.25 17.1 {out drive_p bridge}
+        MP3  pfet 4    0.25 17.1 {out drive_p bridge}
         MH3  pfet 2    0.15 19.0 {bridge amp_b rail}
     }
 
@@ -52,9 +52,8 @@ namespace eval ringamp {
 
     # Each resistor is two series segments folded at the east, so all four ends lie at the west,
     # next to both stages they join. The drive ends take the middle rows, just above the clamp.
-    # head_x is the centre of the west contact heads.
-    variable resistor_length 11.05
-    variable resistor_x 28.925
+    # head_x is the centre of the west contact heads, 1 um west of the body.
+    variable resistor_length 2.7625
     variable head_x 22.4
     # Segments come in series pairs, each pair joined at its east end.
     variable segments {R1B 16.8 middle 0 R1A 15.6 drive_p -0.6 R2A 14.4 drive_n 0.6 R2B 13.2 middle 0}
@@ -217,13 +216,13 @@ proc ringamp::transistors {} {
 
 proc ringamp::resistors {} {
     variable resistor_length
-    variable resistor_x
     variable head_x
     variable segments
     variable pads
 
     set def [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 \
         w 0.35 l $resistor_length guard 0]
+    set resistor_x [expr {$head_x + 1.0 + $resistor_length / 2.0}]
     foreach {name y net offset} $segments {
         place $def $name $resistor_x $y 90
         set x [format %.3f [expr {$head_x + $offset}]]

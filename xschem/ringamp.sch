@@ -147,6 +147,7 @@ C {lab_pin.sym} 140 270 0 1 {name=l87 lab=vss}
 C {lab_pin.sym} 140 240 0 1 {name=l88 lab=vss}
 T {second inverter, split by the dead-zone resistor} 700 -170 0 0 0.3 0.3 {}
 T {on with az or en} 700 -145 0 0 0.2 0.2 {}
+T {wide for matching: with 0.6 and 0.42 um the current mismatch spread the dead zone by 20 mV a sigma at ff, -20 C} 700 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 30 0 0 {name=CST1 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 C {lab_pin.sym} 500 0 0 1 {name=l89 lab=first}
 C {lab_pin.sym} 500 60 0 1 {name=l90 lab=gate2}
@@ -164,28 +165,28 @@ C {lab_pin.sym} 800 -80 0 0 {name=l97 lab=en_b}
 C {lab_pin.sym} 840 -50 0 1 {name=l98 lab=head2}
 C {lab_pin.sym} 840 -110 0 1 {name=l99 lab=vdd}
 C {lab_pin.sym} 840 -80 0 1 {name=l100 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 700 30 0 0 {name=MP2 W=0.6 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 700 30 0 0 {name=MP2 W=1.2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 680 30 0 0 {name=l101 lab=gate2}
 C {lab_pin.sym} 720 60 0 1 {name=l102 lab=drive_p}
 C {lab_pin.sym} 720 0 0 1 {name=l103 lab=head2}
 C {lab_pin.sym} 720 30 0 1 {name=l104 lab=vdd}
-C {sky130_fd_pr/res_high_po_0p35.sym} 820 80 0 0 {name=R1 L=22.1 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 820 80 0 0 {name=R1 L=5.525 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 820 50 0 1 {name=l105 lab=drive_p}
 C {lab_pin.sym} 820 110 0 1 {name=l106 lab=middle}
 C {lab_pin.sym} 800 80 0 0 {name=l107 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 820 180 0 0 {name=R2 L=22.1 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 820 180 0 0 {name=R2 L=5.525 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 820 150 0 1 {name=l108 lab=middle}
 C {lab_pin.sym} 820 210 0 1 {name=l109 lab=drive_n}
 C {lab_pin.sym} 800 180 0 0 {name=l110 lab=vss}
-T {2 x 24 kohm, sized at ss with low poly, 1.89 V, -20 C, where 2 x 20 kohm left 0.12 V of dead zone and the common mode rang at 4 mV} 860 130 0 0 0.2 0.2 {}
+T {2 x 6 kohm: the dead zone is the second-stage current times both, and 2 x 24 kohm left the output stage 0.4 uA at ff, 1.71 V, -20 C, where the output crawled} 860 130 0 0 0.2 0.2 {}
 T {dead-zone clamp} 980 -170 0 0 0.3 0.3 {}
-T {the lvt diode holds the dead zone near 0.55 V where the second stage runs hot (ff, 85 C, high poly), because 0.84 V there left the loop without gain and 15 mV of error} 980 -145 0 0 0.2 0.2 {}
+T {the lvt diode holds the dead zone near 0.55 V where the second stage runs hot (ff, 85 C, high poly, 1.89 V): without it 0.62 V there settled by 111 ns in place of 76 ns} 980 -145 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 -80 0 0 {name=MDZ W=2 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 980 -80 0 0 {name=l147 lab=drive_p}
 C {lab_pin.sym} 1020 -110 0 1 {name=l148 lab=drive_p}
 C {lab_pin.sym} 1020 -50 0 1 {name=l149 lab=drive_n}
 C {lab_pin.sym} 1020 -80 0 1 {name=l150 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 700 230 0 0 {name=MN2 W=0.42 L=0.18 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 230 0 0 {name=MN2 W=0.84 L=0.18 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 680 230 0 0 {name=l111 lab=gate2}
 C {lab_pin.sym} 720 200 0 1 {name=l112 lab=drive_n}
 C {lab_pin.sym} 720 260 0 1 {name=l113 lab=foot2}
@@ -207,17 +208,18 @@ C {lab_pin.sym} 1280 -80 0 0 {name=l123 lab=amp_b}
 C {lab_pin.sym} 1320 -50 0 1 {name=l124 lab=head3}
 C {lab_pin.sym} 1320 -110 0 1 {name=l125 lab=vdd}
 C {lab_pin.sym} 1320 -80 0 1 {name=l126 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 30 0 0 {name=MP3 W=2 L=0.25 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 30 0 0 {name=MP3 W=4 L=0.25 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1280 30 0 0 {name=l127 lab=drive_p}
 C {lab_pin.sym} 1320 60 0 1 {name=l128 lab=out}
 C {lab_pin.sym} 1320 0 0 1 {name=l129 lab=head3}
 C {lab_pin.sym} 1320 30 0 1 {name=l130 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 130 0 0 {name=MN3 W=1.5 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 130 0 0 {name=MN3 W=2.5 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1280 130 0 0 {name=l131 lab=drive_n}
 C {lab_pin.sym} 1320 100 0 1 {name=l132 lab=out}
 C {lab_pin.sym} 1320 160 0 1 {name=l133 lab=foot3}
 C {lab_pin.sym} 1320 130 0 1 {name=l134 lab=vss}
 T {longer channels for output resistance, since the loop gain at ff was 30 with 0.15 um} 1360 80 0 0 0.2 0.2 {}
+T {wide for current at the settled point, which is least at ff and cold} 1360 105 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 240 0 0 {name=MF3 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1280 240 0 0 {name=l135 lab=amp}
 C {lab_pin.sym} 1320 210 0 1 {name=l136 lab=foot3}

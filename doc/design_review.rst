@@ -254,9 +254,9 @@ is outside CI name the make target that repeats it.
        closed and the common-mode loop rang through amplify: cm_tail_pp_mv 4.24 against at
        most 2 (schematic, crossed-corner run).
      - high
-     - The dead-zone resistors are 24 kohm each (L 22.1 um) instead of 20 kohm, which opens the
+     - The dead-zone resistors were raised from 20 to 24 kohm each (L 22.1 um), which opened the
        dead zone where the bias current is low (doc/failures/dead_zone.rst). The same crossing
-       read 1.34 mV after (schematic).
+       read 1.34 mV after (schematic). With the wider second stage of C4 they are 6 kohm.
      - ``make crossed`` (doc/crossed_corners.rst), extracted stage.
    * - C2
      - At ff with high res and cap, 1.71 V and 85 C the dead zone grew to 0.84 V and swallowed
@@ -265,18 +265,25 @@ is outside CI name the make target that repeats it.
      - high
      - An lvt nmos with its gate on its drain clamps drive_p to drive_n in each ring amplifier,
        so the dead zone stays under about 0.58 V. The crossing read 0.50 mV, done 141 ns into
-       amplify, and 0.41 mV at 1.89 V (schematic). The drawn stage misses there again (C3).
+       amplify, and 0.41 mV at 1.89 V (schematic). The drawn stage missed there again (C3).
      - ``make crossed`` (doc/crossed_corners.rst), extracted stage.
    * - C3
-     - On the drawn stage two fast crossings still miss: at ff, 1.89 V, -20 C settle_error_mv
-       7.53, tail_pp_mv 2.39, a 1.874, and at ff with high res and cap, 1.71 V, 85 C
-       settle_error_mv 4.96, a 1.884 (extracted); the start-up bench reads 5.56 and 2.97 mV
-       there. The output overshoots by about half its step
-       and crawls back inside a dead zone of 0.52 V.
+     - On the drawn stage of revision 739881e two fast crossings still missed: at ff, 1.89 V,
+       -20 C settle_error_mv 7.53, tail_pp_mv 2.39, a 1.874, and at ff with high res and cap,
+       1.71 V, 85 C settle_error_mv 4.96, a 1.884 (extracted), and the start-up bench read 5.56
+       and 2.97 mV there. The output overshot by about half its step and crawled back inside a
+       dead zone of 0.52 V.
      - high
-     - Open. A 20 um clamp met the high-res crossing (0.45 mV, a 1.930) and brought the cold one
-       to 4.45 mV in netlist probes (doc/failures/dead_zone.rst); both stay in signoff/pending.
+     - A 20 um clamp met the high-res crossing (0.45 mV, a 1.930) and brought the cold one to
+       4.45 mV in netlist probes (doc/failures/dead_zone.rst), and was not drawn. Both crossings
+       are met since the change of C4 (0.27 and 0.65 mV, a 1.944 and 1.931, revision a138c05).
      - ``make crossed`` (doc/crossed_corners.rst).
+   * - C4
+     - Seed 1 at ff, low res and cap, 1.71 V, -20 C read 5.44 mV and a 1.910, the output stage
+       idling at 0.36 uA (extracted).
+     - high
+     - Second stage twice as wide, 2 x 6 kohm, output devices 4 and 2.5 um.
+     - project rows at ff_1v71_m20c, three seeds.
    * - N3
      - A layout slip that LVS passes: a summing-node strap drawn beside an output line adds
        about 3.9 fF from inp to outp and from inn to outn, in parallel with C_F.

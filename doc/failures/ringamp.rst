@@ -50,8 +50,9 @@ A longer lvt pmos in the output stage raised the gain but collapsed the dead zon
 ss, -20 C, where the second stage runs at about 1 uA, and the output then hunted for
 the whole amplify phase.
 
-The output devices are a regular pmos of 2 um by 0.25 um and an nmos of 1.5 um by
-0.5 um, with the dead-zone resistor at 2 x 20 kohm.
+The output devices became a regular pmos of 2 um by 0.25 um and an nmos of 1.5 um by
+0.5 um, with the dead-zone resistor at 2 x 20 kohm. They keep those lengths at the widths
+of 4 and 2.5 um that the cold fast crossings later needed (Dead zone at crossed corners).
 
 .. list-table:: Loop gain at the end of amplify, single-ended test circuit
    :header-rows: 1

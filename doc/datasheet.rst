@@ -141,8 +141,8 @@ Operating conditions
      -
 
 Clock and references come from outside the macro. The results below were simulated with the input
-driven through 500 ohm per side, each reference through 10 ohm and clk with 1 ns edges. Every result is taken at the three corners below unless
-its row names fewer.
+driven through 500 ohm per side, each reference through 10 ohm and clk with 1 ns edges. Every result is taken at the tt, ss and ff corners below unless
+its row names others.
 
 .. list-table::
    :header-rows: 1
@@ -167,6 +167,15 @@ its row names fewer.
      - 1.89 V
      - 85 C
      - low
+   * - ff_1v71_m20c
+     - ff
+     - 1.71 V
+     - -20 C
+     - low
+
+ff_1v71_m20c is a crossing of the supply and temperature ranges at which the output stage of the
+ring amplifiers carries the least current. It holds the settling and coefficient rows with three
+seeds, and the start-up row.
 
 Timing
 ------
@@ -239,7 +248,7 @@ Results
 -------
 
 Every result comes from ``signoff run signoff/rigshape.toml`` and ``signoff run
-signoff/residue.toml`` in the clean-clone CI run of revision 630b4b2, each row against the specification's limit. The run
+signoff/residue.toml`` in the clean-clone CI run of revision 677e208, each row against the specification's limit. The run
 column names the bench and the configuration that holds the row. Model means the real-number
 model in Verilator, whose parameters come from block runs at the same corner and seed. Extracted
 means that the residue stage is the extracted netlist of its layout, while the CDACs, comparators
@@ -259,39 +268,51 @@ same corner and seed.
      - Run
    * - Residue settling, 200 ns into amplify
      - at most 2 mV
-     - 0.28 to 0.61 mV
+     - 0.32 to 0.61 mV
      - extracted
      - tt, ss, ff, 3 seeds
      - residue bench, rigshape
+   * - Residue settling at ff, 1.71 V, -20 C (project row)
+     - at most 2 mV
+     - 0.48 to 0.58 mV
+     - extracted
+     - ff_1v71_m20c, 3 seeds
+     - residue bench, rigshape
    * - Residue settling, drawn stage
      - at most 2 mV
-     - 0.37 to 0.46 mV
+     - 0.37 to 0.47 mV
      - extracted
      - tt, ss, ff
      - residue bench, residue
    * - Differential ringing, last 25 ns of amplify
      - at most 1 mV peak-to-peak
-     - 0.0027 to 0.36 mV
+     - 0.0022 to 0.21 mV
      - extracted
      - tt, ss, ff, 3 seeds
      - residue bench, rigshape
    * - Common-mode ringing, last 25 ns of amplify
      - at most 2 mV peak-to-peak
-     - 0.0082 to 0.4 mV
+     - 0.0088 to 0.27 mV
      - extracted
      - tt, ss, ff, 3 seeds
      - residue bench, rigshape
    * - Error-feedback coefficient a
      - 1.9198 to 1.9782
-     - 1.9378 to 1.9419
+     - 1.9348 to 1.9443
      - extracted
      - tt, ss, ff, 3 seeds
      - residue bench, rigshape
+   * - Error-feedback coefficient a at ff, 1.71 V, -20 C (project row)
+     - 1.9198 to 1.9782
+     - 1.9398 to 1.9458
+     - extracted
+     - ff_1v71_m20c, 3 seeds
+     - residue bench, rigshape
    * - Start-up after a slow supply ramp
      - at most 2 mV
-     - 0.10 to 0.28 mV
+     - 0.10 to 0.30 mV
      - extracted
-     - tt, ss, ff
+     - tt, ss, ff, ff_1v71_m20c
      - startup bench, rigshape
    * - Typical transfer, monotonic steps
      - 0 non-monotonic steps
@@ -301,43 +322,43 @@ same corner and seed.
      - transfer_tt, rigshape
    * - Typical transfer, end-point linearity
      - at most 1.5 LSB
-     - 0.27 LSB
+     - 0.34 LSB
      - extracted
      - tt
      - transfer_tt, rigshape
    * - Transfer at every corner, middle level
      - at most 2 LSB
-     - 0.016 to 0.352 LSB
+     - 0.000 to 0.383 LSB
      - extracted
      - tt, ss, ff, 2 seeds
      - transfer, rigshape
    * - Analog power
      - at most 120 uW
-     - 44.1 uW
+     - 60.3 uW
      - extracted
      - tt
      - transfer_tt, rigshape
    * - Analog power, stretch
      - at most 70 uW
-     - 44.1 uW
+     - 60.3 uW
      - extracted
      - tt
      - transfer_tt, rigshape
    * - Model agreement
      - at most 1 LSB
-     - 0.35 LSB
+     - 0.36 LSB
      - model and extracted
      - tt
      - transfer_tt, rigshape
    * - SNDR, -1 dBFS tone, 62.5 kHz
      - at least 64 dB
-     - 66.7 to 68.6 dB
+     - 65.8 to 66.8 dB
      - model
      - tt, ss, ff, 3 seeds
      - model bench, rigshape
    * - SNDR, stretch
      - at least 72 dB
-     - 66.7 to 68.6 dB (missed)
+     - 65.8 to 66.8 dB (missed)
      - model
      - tt, ss, ff, 3 seeds
      - model bench, rigshape
@@ -394,22 +415,26 @@ release.
 ngspice has no periodic noise analysis and its devices are silent in transient. The noise terms
 of the model are therefore estimates from .noise analyses of the blocks, and the SNDR rows are
 estimates as well. In the same run the largest in-band terms at -1 dBFS were the ring amplifiers
-(2.6e-08 to 4.7e-08 V^2, mostly flicker noise of their first inverters) and the CDAC1 sampling network
-(1.1e-09 to 6.1e-09 V^2). The frozen auto-zero noise of C_AZ (-0.9e-09 to 3.7e-09 V^2) and the other terms lay
+(4.3e-08 to 5.8e-08 V^2, mostly flicker noise of their first inverters) and the CDAC1 sampling network
+(5.8e-10 to 6.6e-09 V^2). The frozen auto-zero noise of C_AZ (-1.6e-09 to 4.5e-09 V^2) and the other terms lay
 within the resolution of one record, a few 1e-9 V^2. With every noise term
-off the model reads 78.7 to 85.7 dB. No stage-2 top or bottom code occurred at +-0.9 FS or in the
--1 dBFS record with 3 sigma stage-1 comparator offsets. The trim picked gain_coefficient 854 to 865
+off the model reads 78.9 to 85.5 dB. No stage-2 top or bottom code occurred at +-0.9 FS or in the
+-1 dBFS record with 3 sigma stage-1 comparator offsets. The trim picked gain_coefficient 858 to 865
 over the corners and seeds.
 
-The residue bench was also run at the crossings of process, supply, temperature and passives that
-the operating ranges allow. Two fast crossings miss the settling row on the extracted stage, ff at
-1.89 V and -20 C, and ff with high resistors and capacitors at 1.71 V and 85 C. Their figures and
-cause are given in Crossed corners and Dead zone at crossed corners.
+The residue bench was also run, without mismatch, at the 13 crossings listed in Crossed corners,
+on the extracted stage of revision a138c05. Every row of the residue, start-up, comparator and
+cdac benches is met at each of them, ff at 1.89 V and -20 C and ff with high resistors and
+capacitors at 1.71 V and 85 C among them, where the earlier stage missed the settling row. ff at
+1.71 V and -20 C, which that run does not include, is the corner ff_1v71_m20c above, and reads 0.48
+to 0.58 mV of settling error and a of 1.9398 to 1.9458 over its three seeds in the same CI run, and
+at most 0.64 mV and a of 1.9339 to 1.9579 over 30 seeds (Residue stage over 30 mismatch seeds).
+Dead zone at crossed corners gives the misses of the earlier stage, their cause and the fix.
 
 Power and area
 --------------
 
-The analog power is 44.1 uW at tt and 1 MS/s. It contains vdda and the charge drawn from the
+The analog power is 60.3 uW at tt and 1 MS/s. It contains vdda and the charge drawn from the
 three references, averaged over whole conversions. The power of the control logic on vddd is not
 reported.
 
@@ -447,10 +472,9 @@ Plots
 -----
 
 The plots were made by ``make plots`` (scripts/plots.tcl) from the run folders of the clean-clone CI
-run of revision ed32b39, before the cheaper solver set-ups of the residue deck and the model's
-block runs, which moved no judged figure by more than 3 % of its margin. The settling waveform
-comes from a fresh run of the residue deck of that run at the corner with the largest settling
-error.
+run of revision 677e208. The settling waveform comes from a fresh run of the residue deck of that
+run at the corner with the largest settling error, and the layout plot by ``make layout-plot``
+from the same revision.
 
 .. figure:: plots/model_spectrum.png
 

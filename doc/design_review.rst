@@ -357,7 +357,8 @@ those parts.
        every word), the layout fault reruns the model's coefficient run in place of the residue
        deck, and CI prints the CPU of every bench, whose budget doc/failures/level_time.rst gives.
        The level could not be cut below 370 s at full load without changing words, so the
-       budgets add up to 313.5 core-minutes, over the 200 of the plan, and the targets of 240
-       core-minutes and 45 minutes on 8 cores are missed.
-     - the CPU and wall time printed by ``.ci/run``: 278.4 core-minutes and 2974 s on 8 cores
-       in the clean-clone run of revision 630b4b2, at most 8 simulators alive at once.
+       budgets of the run of revision 630b4b2 added up to 313.5 core-minutes, over the 200 of the
+       plan. The run of revision 677e208, on a machine that ran the same decks 2.4 to 3.1 times
+       faster, gives budgets of 102.0 core-minutes. No run on 2 cores has been made.
+     - the CPU and wall time printed by ``.ci/run``: 86.0 core-minutes and 927 s on 8 cores in
+       the clean-clone run of revision 677e208, at most 8 simulators alive at once.

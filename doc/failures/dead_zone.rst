@@ -241,9 +241,14 @@ current and keeps the drive nodes fast. The resistors are cut to 6 kohm each, so
 crossing is 0.13 to 0.16 V. The output devices are as wide as their device rows allow, 4 um
 (pmos) and 2.5 um (nmos), at the same lengths, which keeps the output resistance and a. The clamp
 stays. It now acts only where the second stage runs hot: without it, ff with high res and cap at
-1.89 V and 85 C settled by 111 ns in place of 76 ns (probe). The cost is the second stage's
-current, and the analog power at tt rose from 44.1 to 60.3 uW (transfer_tt, ``signoff sim`` at
-tt).
+1.89 V and 85 C settled by 111 ns in place of 76 ns (probe).
+
+The change costs power and noise. The analog power at tt rose from 44.1 to 60.3 uW with the second
+stage's current. In the model, the ring amplifiers' in-band noise rose from 2.6e-08 to 4.7e-08 V^2
+in the CI run of revision 630b4b2 to 4.3e-08 to 5.8e-08 V^2 in that of revision 677e208, and the
+SNDR fell from 66.7 to 68.6 dB to 65.8 to 66.8 dB, 1.8 dB above its limit at the worst seed. Which
+of the changed devices adds the noise was not separated here. The wider loop bandwidth, which folds
+more white noise into the sampled output, is the likely part.
 
 .. list-table:: Extracted stage of revision a138c05
    :header-rows: 1

@@ -85,10 +85,10 @@ a run before the change, and the levels kept every word and decision.
      - 1705 (wall, revision 5a22787)
      - 260 (revision 630b4b2)
 
-The figures of one row were measured beside the same number of other runs. On this machine the
-CPU of a run grows with the runs beside it: a level took 265 s with one other simulation alive and
-330 to 350 s with seven, so the budgets below are those of a full machine, and a run on a
-2-core machine takes less.
+The figures of one row were measured beside the same number of other runs, on the machine of the
+run of revision 630b4b2. There the CPU of a run grew with the runs beside it: a level took 265 s
+with one other simulation alive and 330 to 350 s with seven, so the budgets below are those of a
+full machine, and a run on a 2-core machine takes less.
 
 The device count of the swdrv bank was not cut. Each driver is two inverters of two transistors,
 the least that gives a switch both gate phases from one logic line through a transistor driver,
@@ -102,16 +102,16 @@ removes its breakpoints, kept every word but saved only 4 %, so the pulse source
 Sharing the cores
 -----------------
 
-In the clean-clone CI run of revision 630b4b2 on 8 cores the load average read 5.9 on the mean
-of 294 samples taken every 10 s and 8.5 at its peak, and at most 8 simulators and
-layout tools were alive at once (``.ci/run`` counts them by name). The same run under the old
-scheme, revision 5a22787, read above 20 for most of its time.
+In the clean-clone CI run of revision 677e208 on 8 cores the load average read 5.6 on the mean
+of 92 samples taken every 10 s and 8.2 at its peak, and at most 8 simulators and layout tools were
+alive at once (``.ci/run`` counts them by name). The same run under the old scheme, revision
+5a22787, read above 20 for most of its time.
 
 Budgets
 -------
 
 The table gives the CPU of every bench, block run and fault in the clean-clone CI run of revision
-630b4b2, from ``scripts/cpu_table.tcl`` on its record of ngspice runs and the CPU that each command
+677e208, from ``scripts/cpu_table.tcl`` on its record of ngspice runs and the CPU that each command
 bench prints (user and system time, children included). No more simulations ran than there were
 cores, but every core was busy, so each figure is that of a full machine. A block run is counted
 in its command bench's CPU and listed beside it. The budget of a run is the larger of its longest
@@ -119,7 +119,7 @@ run and 1.1 times its mean, rounded up to 10 s. The last row holds what is not a
 the project's own tests, the fault copies' builds and signoff's own checks (lock, DRC, LVS and
 extraction), taken as the whole run's CPU less the benches.
 
-.. list-table:: CPU in the CI run of revision 630b4b2, and budgets
+.. list-table:: CPU in the CI run of revision 677e208, and budgets
    :header-rows: 1
    :widths: 12 40 8 10 10 10 10
 
@@ -133,289 +133,290 @@ extraction), taken as the whole run's CPU less the benches.
    * - residue
      - coefficient
      - 3
-     - 273
-     - 93
-     - 110
-     - 330
+     - 83
+     - 30
+     - 40
+     - 120
    * - residue
      - coefficient, block run residue
      - 3
-     - 273
-     - 93
+     - 83
+     - 29
      - in the bench's
      - 
    * - residue
      - fault summing_node_beside_output, coefficient
      - 3
-     - 260
-     - 92
-     - 100
-     - 300
+     - 62
+     - 22
+     - 30
+     - 90
    * - residue
      - fault summing_node_beside_output, coefficient, block run residue
      - 3
-     - 260
-     - 92
+     - 61
+     - 22
      - in the bench's
      - 
    * - residue
      - residue
      - 3
-     - 814
-     - 276
-     - 300
-     - 900
+     - 206
+     - 72
+     - 80
+     - 240
    * - rigshape
      - cdac
      - 3
-     - 103
-     - 35
-     - 40
-     - 120
+     - 33
+     - 13
+     - 20
+     - 60
    * - rigshape
      - comparator
      - 3
-     - 189
-     - 67
-     - 70
-     - 210
+     - 78
+     - 28
+     - 30
+     - 90
    * - rigshape
      - fault cres1_alternation, logic
      - 1
-     - 48
-     - 48
-     - 60
-     - 60
+     - 23
+     - 23
+     - 30
+     - 30
    * - rigshape
      - fault msb_unit_short, model
      - 9
-     - 756
-     - 99
-     - 100
-     - 900
+     - 300
+     - 37
+     - 40
+     - 360
    * - rigshape
      - fault msb_unit_short, model, block run comparators
      - 9
-     - 6
-     - 1
+     - 3
+     - 0
      - in the bench's
      - 
    * - rigshape
      - fault msb_unit_short, model, block run noise
      - 9
-     - 30
-     - 4
+     - 15
+     - 2
      - in the bench's
      - 
    * - rigshape
      - fault msb_unit_short, model, block run residue
      - 9
-     - 564
-     - 79
+     - 204
+     - 27
      - in the bench's
      - 
    * - rigshape
      - fault msb_unit_short, model, block run weights
      - 9
-     - 21
-     - 3
+     - 11
+     - 1
      - in the bench's
      - 
    * - rigshape
      - fault precharge_on_wrong_node, comparator
      - 3
-     - 171
-     - 61
-     - 70
-     - 210
+     - 77
+     - 26
+     - 30
+     - 90
    * - rigshape
      - flow
      - 1
-     - 558
-     - 558
-     - 620
-     - 620
+     - 208
+     - 208
+     - 230
+     - 230
    * - rigshape
      - logic
      - 1
-     - 53
-     - 53
-     - 60
-     - 60
+     - 21
+     - 21
+     - 30
+     - 30
    * - rigshape
      - model
      - 9
-     - 905
-     - 111
-     - 120
-     - 1080
+     - 261
+     - 33
+     - 40
+     - 360
    * - rigshape
      - model, block run comparators
      - 9
-     - 5
-     - 1
+     - 3
+     - 0
      - in the bench's
      - 
    * - rigshape
      - model, block run noise
      - 9
-     - 30
-     - 4
+     - 14
+     - 2
      - in the bench's
      - 
    * - rigshape
      - model, block run residue
      - 9
-     - 712
-     - 89
+     - 186
+     - 25
      - in the bench's
      - 
    * - rigshape
      - model, block run weights
      - 9
-     - 22
-     - 3
+     - 9
+     - 1
      - in the bench's
      - 
    * - rigshape
      - phases
      - 2
-     - 309
-     - 155
-     - 170
-     - 340
+     - 93
+     - 47
+     - 60
+     - 120
    * - rigshape
      - phases, block run level
      - 2
-     - 308
-     - 155
+     - 93
+     - 47
      - in the bench's
      - 
    * - rigshape
      - reset
      - 1
-     - 1
-     - 1
+     - 0
+     - 0
      - 10
      - 10
    * - rigshape
      - residue
-     - 9
-     - 2389
-     - 276
-     - 300
-     - 2700
+     - 12
+     - 852
+     - 83
+     - 90
+     - 1080
    * - rigshape
      - startup
-     - 3
-     - 554
-     - 189
-     - 210
-     - 630
+     - 4
+     - 192
+     - 49
+     - 60
+     - 240
    * - rigshape
      - transfer_tt
      - 1
-     - 1976
-     - 1976
-     - 2180
-     - 2180
+     - 570
+     - 570
+     - 630
+     - 630
    * - rigshape
      - transfer_tt, block run comparators
      - 1
-     - 1
-     - 1
+     - 0
+     - 0
      - in the bench's
      - 
    * - rigshape
      - transfer_tt, block run level
      - 5
-     - 1875
-     - 394
+     - 542
+     - 120
      - in the bench's
      - 
    * - rigshape
      - transfer_tt, block run noise
      - 1
-     - 4
-     - 4
+     - 2
+     - 2
      - in the bench's
      - 
    * - rigshape
      - transfer_tt, block run residue
      - 1
-     - 92
-     - 92
+     - 24
+     - 24
      - in the bench's
      - 
    * - rigshape
      - transfer_tt, block run weights
      - 1
-     - 3
-     - 3
+     - 1
+     - 1
      - in the bench's
      - 
    * - rigshape
      - transfer
      - 6
-     - 7232
-     - 1275
-     - 1330
-     - 7980
+     - 2053
+     - 350
+     - 380
+     - 2280
    * - rigshape
      - transfer, block run comparators
      - 6
-     - 4
-     - 1
+     - 2
+     - 0
      - in the bench's
      - 
    * - rigshape
      - transfer, block run level
      - 18
-     - 6670
-     - 402
+     - 1889
+     - 118
      - in the bench's
      - 
    * - rigshape
      - transfer, block run noise
      - 6
-     - 22
-     - 4
+     - 10
+     - 2
      - in the bench's
      - 
    * - rigshape
      - transfer, block run residue
      - 6
-     - 516
-     - 90
+     - 143
+     - 29
      - in the bench's
      - 
    * - rigshape
      - transfer, block run weights
      - 6
-     - 15
-     - 3
+     - 7
+     - 2
      - in the bench's
      - 
    * - both
      - builds, the project's own tests, fault builds and signoff's own checks
      - 1
-     - 115
-     - 115
-     - 180
-     - 180
+     - 51
+     - 51
+     - 60
+     - 60
 
-The budgets add up to 313.5 core-minutes, against the 200 core-minutes that the plan allows for
-everything that ``.ci/run`` does, and the run used 278.4 core-minutes, against a target of 240. Both
-are missed, and so is the target of 45 minutes of wall time on 8 cores (2974 s in that run). The
-whole-converter levels are the gap: 23 levels in the transfer benches took 142.4 core-minutes,
-about 370 s each at full load. A level could only be made cheaper still by a set-up that
-changes its words (see above), or by fewer transistors, and neither was taken. The critical path
-of the wall time is the serial part of the transfer benches and the nine model runs of the
-MSB fault, which signoff runs two at a time after every bench has ended.
+The budgets add up to 102.0 core-minutes, against the 200 core-minutes that the plan allows for
+everything that ``.ci/run`` does, and the run used 86.0 core-minutes of CPU and 927 s of wall time
+on 8 cores. The same decks ran much faster on this machine than in the run of revision 630b4b2:
+the comparator and cdac benches, which nothing since has changed, took 2.4 and 3.1 times less
+CPU, and a whole-converter level about 105 s in place of 370 s. The budgets are therefore those of
+this machine. No run on 2 cores has been made.
 
 Earlier runs
 ------------
 
+The clean-clone ``.ci/run`` of revision 630b4b2 took 2974 s and 278.4 core-minutes on 8 cores,
+with a load average of 5.9 on the mean and 8.5 at its peak, and the budgets taken from it added up
+to 313.5 core-minutes. Its 23 whole-converter levels took 142.4 core-minutes, about 370 s each.
 The clean-clone ``.ci/run`` of revision 5a22787 took 78.8 minutes and 528 core-minutes on 8
 cores. That of revision ed32b39 took 3572 s, that of 8984690 5706 s and that of 6938799 4370 s, all
 with both configurations side by side and eight runs at a time in each. In the run of 4c18539 the

@@ -28,6 +28,13 @@ to 20, which lengthens the steps outside the windows, and the pacing was raised 
 of its margin (settle_error_mv 0.4619 to 0.4577 mV, a 1.94141 to 1.94108, window_step_ps 30.27 to
 29.57 in the residue deck, settle_error_mv 0.2424 to 0.2659 mV in the start-up deck).
 
+A step of about a whole number of pacing periods sees the sine as a slow wave and passes the
+truncation check. At ff with low res and cap, 1.71 V and -20 C the start-up deck of revision
+34578f6 kept 2 ns steps for 12 ns into its paced window, and window_step_ps read 950 ps. A pulse
+source now puts a breakpoint at the start of each paced window of both decks, after which ngspice
+restarts the step below 0.1 ns and the sine holds it near 30 ps (29.6 ps there, with
+settle_error_mv 0.767 mV against 0.766 mV before).
+
 .. list-table:: CPU time at tt, no mismatch, one thread
    :header-rows: 1
 

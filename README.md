@@ -26,14 +26,14 @@ and two alternating C_RES1 sets and fed back, giving NTF = (1 - 1.949 z^-1 + z^-
 
 ## Results
 
-Every figure below comes from the run of `.ci/run` on a clean clone of revision 630b4b2 unless it
+Every figure below comes from the run of `.ci/run` on a clean clone of revision 677e208 unless it
 names another run: `signoff run signoff/rigshape.toml` and `signoff run signoff/residue.toml` ran
 side by side and both ended SIGNOFF PASS. The project's own tests ended 191 passed, 0 failed. The
-whole `.ci/run` took 2974 s (49.6 minutes) of wall time and 278.4 core-minutes of CPU on 8 cores,
-with at most 8 simulators alive at once (load average 5.9 on the mean, 8.5 at its peak). That
-misses the targets of 45 minutes and 240 core-minutes, and the per-bench budgets add up to 313.5
-core-minutes, over the 200 that the plan allows, because the 23 whole-converter levels take about
-370 s of CPU each at full load (doc/failures/level_time.rst). The residue
+whole `.ci/run` took 927 s (15.5 minutes) of wall time and 86.0 core-minutes of CPU on 8 cores,
+with at most 8 simulators alive at once (load average 5.6 on the mean, 8.2 at its peak), and the
+per-bench budgets taken from it add up to 102.0 core-minutes. This machine ran the same decks 2.4
+to 3.1 times faster than the machine of the CI run of revision 630b4b2, so these figures are its
+own, and no run on 2 cores has been made (doc/failures/level_time.rst). The residue
 stage is drawn (layout/residue.tcl), and every bench that holds it (residue, startup, both transfer
 benches and the model's coefficient run) simulates its extracted netlist; the CDACs, comparators
 and drivers around it are schematic. "Seeds" are the fixed mismatch seeds of the row. Model figures
@@ -45,56 +45,58 @@ that run and the earlier runs.
 
 | Row | Limit | Result | Bench, corners, netlist |
 |---|---|---|---|
-| settling | at most 2 mV | 0.28 to 0.61 mV | residue, tt ss ff, 3 seeds each, extracted |
-| stability_differential | at most 1 mV | 0.0027 to 0.36 mV | residue, tt ss ff, 3 seeds each, extracted |
-| stability_common_mode | at most 2 mV | 0.0082 to 0.4 mV | residue, tt ss ff, 3 seeds each, extracted |
-| coefficient_a | 1.9198 to 1.9782 | 1.9378 to 1.9419 | residue, tt ss ff, 3 seeds each, extracted |
-| startup | at most 2 mV | 0.10 to 0.28 mV | startup, tt ss ff, extracted |
+| settling | at most 2 mV | 0.32 to 0.61 mV | residue, tt ss ff, 3 seeds each, extracted |
+| stability_differential | at most 1 mV | 0.0022 to 0.21 mV | residue, tt ss ff, 3 seeds each, extracted |
+| stability_common_mode | at most 2 mV | 0.0088 to 0.27 mV | residue, tt ss ff, 3 seeds each, extracted |
+| coefficient_a | 1.9198 to 1.9782 | 1.9348 to 1.9443 | residue, tt ss ff, 3 seeds each, extracted |
+| settling_ff_1v71_m20c (project row) | at most 2 mV | 0.48 to 0.58 mV | residue, ff with vdda 1.71 V and -20 C, 3 seeds, extracted |
+| coefficient_a_ff_1v71_m20c (project row) | 1.9198 to 1.9782 | 1.9398 to 1.9458 | residue, ff with vdda 1.71 V and -20 C, 3 seeds, extracted |
+| startup | at most 2 mV | 0.10 to 0.30 mV | startup, tt ss ff and ff at 1.71 V and -20 C, extracted |
 | transfer_typical_monotonic | 0 | 0 | transfer_tt, tt, extracted |
-| transfer_typical_linearity | at most 1.5 LSB | 0.27 LSB | transfer_tt, tt, extracted |
-| transfer_corners | at most 2 LSB | 0.016 to 0.352 LSB | transfer, tt ss ff, 2 seeds each, extracted |
-| analog_power | at most 120 uW | 44.1 uW | transfer_tt, tt, extracted |
-| analog_power_stretch | at most 70 uW | 44.1 uW | transfer_tt, tt, extracted |
-| model_agreement | at most 1 LSB | 0.35 LSB | transfer_tt, tt: model against extracted |
-| sndr | at least 64 dB | 66.7 to 68.6 dB | model, tt ss ff, 3 seeds each |
-| sndr_stretch (gates nothing) | at least 72 dB | 66.7 to 68.6 dB, missed | model, tt ss ff, 3 seeds each |
+| transfer_typical_linearity | at most 1.5 LSB | 0.34 LSB | transfer_tt, tt, extracted |
+| transfer_corners | at most 2 LSB | 0.000 to 0.383 LSB | transfer, tt ss ff, 2 seeds each, extracted |
+| analog_power | at most 120 uW | 60.3 uW | transfer_tt, tt, extracted |
+| analog_power_stretch | at most 70 uW | 60.3 uW | transfer_tt, tt, extracted |
+| model_agreement | at most 1 LSB | 0.36 LSB | transfer_tt, tt: model against extracted |
+| sndr | at least 64 dB | 65.8 to 66.8 dB | model, tt ss ff, 3 seeds each |
+| sndr_stretch (gates nothing) | at least 72 dB | 65.8 to 66.8 dB, missed | model, tt ss ff, 3 seeds each |
 | logic_bench | 0 failures | 0 | logic: control.sv around the model, 1424 words, 92,158 half ticks |
 | logic_reset | 0 unknown outputs | 0 | reset: Icarus, 13 resets, 1430 clocks |
 | flow_violations | 0 | 0 | flow: OpenROAD flow of control.sv, sky130hd |
 | flow_setup_slow, flow_hold_slow | at least 0 ns | 2.346 and 0.293 ns | flow, slow corner, 5 % derate |
 | flow_setup_fast, flow_hold_fast | at least 0 ns | 6.488 and 0.100 ns | flow, fast corner, 5 % derate |
-| settling (drawn stage) | at most 2 mV | 0.37 to 0.46 mV | residue in signoff/residue.toml, tt ss ff, extracted |
-| coefficient_a_drawn | 1.9198 to 1.9782 | 1.9383 to 1.9416 | coefficient (the model's coefficient run) in signoff/residue.toml, tt ss ff, extracted |
+| settling (drawn stage) | at most 2 mV | 0.37 to 0.47 mV | residue in signoff/residue.toml, tt ss ff, extracted |
+| coefficient_a_drawn | 1.9198 to 1.9782 | 1.9382 to 1.9415 | coefficient (the model's coefficient run) in signoff/residue.toml, tt ss ff, extracted |
 
-Project rows: the end-point span of the transfer runs lies within 32 codes of 14746 (0.9 codes
-in transfer_tt, 0.1 to 5.1 codes in transfer), the stage-2 codes at +-0.9 FS stay within 1 to 62
-(16 to 56 seen), cm_carry is at most 0.5 (0.151 to 0.184 in residue), both comparators and both CDACs
-decide every step (0 failures), the CDAC2 top-plate parasitic is 0.69 to 0.93 % of C2 (at most
-3.5 %), the solver step over the measured windows is 29.6 to 30.2 ps (at most 50 ps) in the residue and
-start-up benches, and the smallest gap from a phase line's break to a conflicting make is 10,858 ps and 12,457 ps at ss and ff
+Other project rows: the end-point span of the transfer runs lies within 32 codes of 14746 (1.6 codes
+in transfer_tt, 0.1 to 5.4 codes in transfer), the stage-2 codes at +-0.9 FS stay within 1 to 62
+(15 to 56 seen), cm_carry is at most 0.5 (0.152 to 0.194 in residue), both comparators and both CDACs
+decide every step (0 failures), the CDAC2 top-plate parasitic is 0.69 to 0.92 % of C2 (at most
+3.5 %), the solver step over the measured windows is 29.6 ps (at most 50 ps) in the residue and
+start-up benches, and the smallest gap from a phase line's break to a conflicting make is 10,858 ps and 12,458 ps at ss and ff
 (at least 100 ps, phases bench). The planted faults were caught: the StrongARM precharge fault by
-comparator_decisions, the CDAC1 MSB drawn a unit short by sndr (46.5 to 47.0 dB), the C_RES1
+comparator_decisions, the CDAC1 MSB drawn a unit short by sndr (46.5 to 46.9 dB), the C_RES1
 alternation on the wrong period by logic_bench (phase check), and the summing-node strap in the
-layout by coefficient_a_drawn.
+layout by coefficient_a_drawn (a 1.891 to 1.902).
 
 The model at each corner and seed takes G, a, k1, the residue-stage offset and the stage-2 step
 from a four-conversion run of the residue bench's netlist with the stage-2 comparator held in
 reset, the six stage-1 weights from a deck of both
 CDAC1 halves, and seven noise terms from .noise (doc/failures/noise_operating_point.rst gives the
 DC points). The G trim (scripts/trim.tcl) on the model's DC staircase picked gain_coefficient
-854 to 865, and every transistor row used the value of its own corner and seed. Over the nine model
-runs the largest in-band terms were the ring amplifiers (2.6e-08 to 4.7e-08 V^2, mostly flicker noise of
-their first inverters) and CDAC1 sampling (1.1e-09 to 6.1e-09 V^2). The frozen auto-zero noise of C_AZ
-read -0.9e-09 to 3.7e-09 V^2, and it and the comparator and C_RES terms lay within the resolution of one
+858 to 865, and every transistor row used the value of its own corner and seed. Over the nine model
+runs the largest in-band terms were the ring amplifiers (4.3e-08 to 5.8e-08 V^2, mostly flicker noise of
+their first inverters) and CDAC1 sampling (5.8e-10 to 6.6e-09 V^2). The frozen auto-zero noise of C_AZ
+read -1.6e-09 to 4.5e-09 V^2, and it and the comparator and C_RES terms lay within the resolution of one
 record, a few 1e-9 V^2. With
-every noise term off the model reads 78.7 to 85.7 dB, so noise sets the SNDR, and the 72 dB stretch row
-would need the ring-amplifier noise power cut to about a quarter. No stage-2 top or bottom code was seen at
+every noise term off the model reads 78.9 to 85.5 dB, so noise sets the SNDR, and the 72 dB stretch row
+would need the ring-amplifier noise power cut to about a fifth. No stage-2 top or bottom code was seen at
 +-0.9 FS or in the tone with 3 sigma stage-1 comparator offsets (overload_count 0). In transfer_tt
-the model's levels (means of 256 conversions) lay within 0.35 LSB of the transistor averages, against
+the model's levels (means of 256 conversions) lay within 0.36 LSB of the transistor averages, against
 a bound of 0.42 LSB for the shaped stage-2 error that a four-conversion average keeps, and the
 model replaying the transistor's decisions and fed-back errors reproduced the residue-stage output
-within 2.3 mV. The corner transfer benches print the same comparison (0.18 to 1.11 LSB,
-3.3 to 28.8 mV); there the block runs draw their own mismatch from the seed, so the CDAC1
+within 2.4 mV. The corner transfer benches print the same comparison (0.18 to 0.62 LSB,
+2.4 to 15.5 mV); there the block runs draw their own mismatch from the seed, so the CDAC1
 weights of the model are not those of the whole-converter deck, and no row judges it.
 
 The control (rtl/control.sv) routes in sky130hd with 728 cells on 16,000 um2 of core.
@@ -110,16 +112,17 @@ and Magic), LVS and extraction pass in signoff/residue.toml.
 
 ![Drawn residue stage](doc/residue_layout.png)
 
-Outside CI, `make mismatch` ran the residue bench with 30 seeds at tt, ss and ff on the extracted
-stage of revision 739881e (doc/mismatch.rst), before the vssa screens between its phase lines, which
-moved a without mismatch by at most 0.0003: a lay between 1.9307 and 1.9472 in all 90 runs, with a
-sigma of 0.0040, 0.0026 and 0.0033 at tt, ss and ff, so its mean lies at least 5.1 sigma inside both
-limits, and settle_error_mv was at most 1.28 (tt). `make crossed` ran the residue, startup,
-comparator and cdac benches on the same revision at 13 crossings of process, supply, temperature and
-passives (doc/crossed_corners.rst). Two fast crossings miss on the extracted stage and stand in
-signoff/pending with their figures: ff at 1.89 V and -20 C (settle_error_mv 7.53, a 1.874) and ff
-with high res and cap at 1.71 V and 85 C (settle_error_mv 4.96, a 1.884); doc/failures/dead_zone.rst
-gives the cause and the attempts.
+Outside CI, `make mismatch` ran the residue bench with 30 seeds at tt, ss, ff and ff_1v71_m20c on
+the extracted stage of revision a138c05 (doc/mismatch.rst), which 677e208 leaves unchanged. Every
+row was met in all 120 runs: a lay between 1.9310 and 1.9579, with a sigma of 0.0037 to 0.0056, so
+its mean lies at least 4.4 sigma inside both limits, and settle_error_mv was at most 0.64 mV.
+`make crossed` ran the residue, startup, comparator and cdac benches on the same revision, without
+mismatch, at the 13 crossings of process, supply, temperature and passives that sweeps/crossed.toml
+lists (doc/crossed_corners.rst), and every row of the four benches was met at each of them. ff at
+1.71 V and -20 C, which that run does not include, is the corner ff_1v71_m20c of the converter
+configuration, where the settling and coefficient rows hold three seeds in CI (0.48 to 0.58 mV and
+a 1.9398 to 1.9458 in the run above). doc/failures/dead_zone.rst gives the misses of the earlier
+stage at these crossings, their cause and the fix.
 
 ## Set-up
 

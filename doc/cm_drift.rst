@@ -14,50 +14,50 @@ with the mean of phases 3 to 12.
      - ss
      - ff
    * - 1
-     - 0.9019
-     - 0.9153
+     - 0.9020
+     - 0.9107
    * - 2
-     - 0.9049
-     - 0.9188
+     - 0.9013
+     - 0.9113
    * - 3
-     - 0.9079
-     - 0.9228
+     - 0.9017
+     - 0.9112
    * - 4
-     - 0.9080
-     - 0.9230
+     - 0.9017
+     - 0.9112
    * - 8
-     - 0.9081
-     - 0.9231
+     - 0.9017
+     - 0.9112
    * - 12
-     - 0.9081
-     - 0.9231
+     - 0.9017
+     - 0.9112
    * - 16
-     - 0.9081
-     - 0.9231
+     - 0.9018
+     - 0.9112
    * - 20
-     - 0.9081
-     - 0.9231
+     - 0.9017
+     - 0.9112
    * - 24
-     - 0.9081
-     - 0.9231
+     - 0.9018
+     - 0.9112
    * - 28
-     - 0.9081
-     - 0.9231
+     - 0.9017
+     - 0.9112
    * - 32
-     - 0.9081
-     - 0.9231
+     - 0.9030
+     - 0.9104
    * - 36
-     - 0.9081
-     - 0.9231
+     - 0.9017
+     - 0.9112
    * - 40
-     - 0.9081
-     - 0.9231
+     - 0.9018
+     - 0.9112
    * - Lowest (V)
-     - 0.9019
-     - 0.9153
+     - 0.9013
+     - 0.9103
    * - Highest (V)
-     - 0.9081
-     - 0.9231
+     - 0.9030
+     - 0.9113
    * - Drift (mV)
-     - 0.03
-     - 0.04
+     - 0.63
+     - 0.42

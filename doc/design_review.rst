@@ -35,7 +35,9 @@ First review
      - Each C_RES2 and C_RES1 set is a floating pair whose far plates are joined, set to VCM only
        in reset. Only the differential residue is stored.
      - residue bench cm_carry (project row, at most 0.5), and the 40-conversion common-mode
-       record of ``make cm-drift`` at ss and ff (doc/cm_drift.rst: drift 0.03 and 0.04 mV).
+       record of ``make cm-drift`` at ss and ff (doc/cm_drift.rst, revision a138c05: drift 0.63
+       and 0.42 mV, where some phases from the 31st on sit 1.2 mV above, or 0.9 mV below, the
+       rest, with no trend).
    * - R3
      - With 71 CDAC2 units, 2 % top-plate parasitic and a loop gain of 200, a reads 1.911, below
        1.9198. A shared large comparator on the CDAC2 top plate makes it worse, and a residue

@@ -168,12 +168,13 @@ is outside CI name the make target that repeats it.
      - medium
      - The residue and start-up decks run with gear, and a paced capacitor pair holds the step
        under 50 ps from 190 ns into each measured amplify phase to its end, where the step is
-       printed as window_step_ps (30 to 31 ps). With both dead zones shorted, period 0 at tt
-       gave the same ring in the settling window with this set-up as with a 50 ps step
-       throughout (0.367 mV differential, 2.86 mV common mode, excited by the opening of the
-       CDAC2 top plates). tail_pp_mv did not fail: without its dead zone the amplifier did not
-       ring on its own at tt, ss or ff (0.05, 0.19 and 0.002 mV at most, schematic). A sustained
-       common-mode ring was seen at the crossed corner of C1.
+       printed as window_step_ps (30 to 31 ps). On the stage before C4, with both dead zones
+       shorted, period 0 at tt gave the same ring in the settling window with this set-up as
+       with a 50 ps step throughout (0.367 mV differential, 2.86 mV common mode, excited by the
+       opening of the CDAC2 top plates), and the amplifier did not ring on its own (schematic).
+       With the wider second stage of C4 and the gates of the output devices shorted it rings
+       at tt: tail_pp_mv 14 to 35 mV and cm_tail_pp_mv 109 to 122 mV over three seeds, with
+       window_step_ps 29.6 (``make dead-zone-check``, schematic, revision a138c05).
      - rows residue_solver_step and startup_solver_step (at most 50 ps); ``make
        dead-zone-check``.
    * - N2
